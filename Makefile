@@ -1,0 +1,60 @@
+# hokdet: tables, simulation and sign-off of the charge-to-pulse-frequency channel.
+#   make tables                 gm/ID sweeps and delay tables (tables/*.csv, generated)
+#   make sim [CORNER=ss TEMP=70] the whole channel on transistors at one corner and temperature
+#   make testmode [N=64]        the self-test bench, sequencer co-simulated, at CORNER and TEMP
+#   make test                   what CI runs: every check of signoff/hokdet.toml and the project's tests
+SHELL := /bin/bash
+CONFIG := signoff/hokdet.toml
+CORNER ?= tt
+TEMP ?= 27
+N ?= 64
+SIM_BENCHES := q1n i50 testmode
+
+.PHONY: all args tables rtl sim testmode test test-make signoff clean
+all: rtl
+
+tables:
+	python3 tables/gmid.py
+	python3 tables/delay.py
+
+# The sequencer, compiled by Icarus for ngspice's d_cosim (ivlng).
+rtl: build/rtl/hokdet_seq.vvp
+build/rtl/hokdet_seq.vvp: rtl/hokdet_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# CORNER is a process (tt, ss, ff), taken at TEMP on the configuration's corner of that process
+# nearest in temperature, or one of the configuration's corners by name.
+define pick_corner
+case "$(CORNER)" in \
+  tt) c=tt; t0=27;; \
+  ss) if [ "$(TEMP)" -lt 35 ]; then c=ss_cold; t0=0; else c=ss_hot; t0=70; fi;; \
+  ff) c=ff_hot; t0=70;; \
+  ss_cold) c=ss_cold; t0=0;; ss_hot) c=ss_hot; t0=70;; ff_hot) c=ff_hot; t0=70;; \
+  *) echo "make: unknown corner '$(CORNER)'; the corners are tt, ss and ff (with TEMP), or by name tt, ss_cold, ss_hot, ff_hot" >&2; exit 2;; \
+esac; \
+case "$(TEMP)" in ''|*[!0-9-]*) echo "make: TEMP is a whole number of degrees C, not '$(TEMP)'" >&2; exit 2;; esac; \
+at=""; [ "$(TEMP)" = "$$t0" ] || at="--at temp=$(TEMP)"
+endef
+
+# The corner and temperature are checked before anything is built or run.
+args:
+	@$(pick_corner)
+
+sim: args rtl
+	@$(pick_corner); set -x; signoff sim $(CONFIG) $(SIM_BENCHES) --corner $$c $$at
+
+testmode: args rtl
+	@$(pick_corner); set -x; signoff sim $(CONFIG) testmode --corner $$c $$at --at npk=$(N)
+
+# make's own argument checks, and then the whole sign-off run; SIGNOFF OPEN exits 0, FAIL does not.
+test: rtl test-make signoff
+
+test-make:
+	bash tests/test_make.sh
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+q1n: charge per pulse at +1 nA and -1 nA, whole channel on transistors
+* Rows: q_per_pulse, q_per_pulse_mc (q_fc), function_typ (q_err_pct).
+* Each sign is its own run from a supply ramp: I_in steps on at t_on, and q = |I_in| x the mean period
+* over the first three pulses (two whole periods, the first pulse starting from V_amp at VREF).
+* +1 nA is conventional current into SUM: V_amp falls and fires DN; -1 nA fires UP.
+* q_fc is the sign farther from 20 fC; q_err_pct its error in % of 20 fC.
+.include $ROOT/spice/hokdet_channel.spice
+.include $ROOT/bench/inc/fixture.inc
+.include $ROOT/bench/inc/idle_test.inc
+.param t_on=4u iin_a=1n
+iin 0 sum pwl(0 0 {t_on} 0 {t_on+10n} {iin_a})
+xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
+.save v(up) v(dn) v(vdd)
+.control
+tran 20n 80u
+meas tran vdd_end find v(vdd) at=79u
+let th = vdd_end/2
+meas tran tdn1 when v(dn)=$&th rise=1
+meas tran tdn3 when v(dn)=$&th rise=3
+let q_dn = 1e15*1e-9*(tdn3-tdn1)/2
+print q_dn
+set q_dn_text = "$&q_dn"
+alterparam iin_a=-1n
+reset
+tran 20n 80u
+meas tran vdd_end2 find v(vdd) at=79u
+let th2 = vdd_end2/2
+meas tran tup1 when v(up)=$&th2 rise=1
+meas tran tup3 when v(up)=$&th2 rise=3
+let q_up = 1e15*1e-9*(tup3-tup1)/2
+print q_up
+let q_dn_kept = $q_dn_text
+let e_up = 100*abs(q_up-20)/20
+let e_dn = 100*abs(q_dn_kept-20)/20
+if e_up > e_dn
+  let q_fc = q_up
+  let q_err_pct = e_up
+else
+  let q_fc = q_dn_kept
+  let q_err_pct = e_dn
+end
+print q_fc q_err_pct
+.endc
+.end

@@ -1,0 +1,112 @@
+* hokdet_oneshot: level-armed, current-starved one-shot with power-on reset, sg13_hv, 3.3 V.
+* CUP/CDN (0/VDD) set latch PU/PD; Q = PU | PD. While Q is high, I_OS (1 uA, mirrored from IT)
+* discharges the MOS capacitor C_H on node X from VDD; X stays above 1.5 V, so C_H (NMOS gate
+* on X, channel on VSS) is in strong inversion over its whole ramp (review DR6). Inverter INVX trips
+* at about VDD/2 and resets the latches: T_r ~ C_H (VDD - V_M) / I_OS + half of RST's fall.
+* Re-arming waits until RSTF has fallen (RST fully down + about 20 ns); a comparator still high then
+* sets the latch again: overload saturates the rate at about 1/(T_r + 120 ns), never locks up (DR1).
+* RST: fast rise, falling edge starved by an NMOS mirror of IT (1 uA into about 30 fF, DR3).
+* RSTB: the complement of RSTF, fast: it rises as the finisher opens (hokdet_rstsw needs that).
+* RSTF: rises with RST, falls about 20 ns after RST is down (low-threshold sense + starved delay).
+* POR: node BV starts at 0 at power-up and is charged only by a mirror of IT: until the bias
+* current flows (which needs VDD above about 2 V) and has charged C_P, RST is held high and the
+* latches are held reset.
+* Supply current: IT diode 1 uA + NMOS-side diode 1 uA static; I_OS 1 uA only during a pulse.
+* IT: hokdet_bias sinks 1 uA from IT; a PMOS diode to VDD holds it (docs/interfaces.md).
+.subckt hokdet_oneshot VDD VSS CUP CDN IT RST RSTB RSTF UP DN
+* ================= bias =================
+xmpd IT IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1       $ IT diode, 1 uA: 0.5 uA/um at L 4 um (tables: gmid_sg13_hv_pmos, L 4 um), long L: mirror output's VDS differs by 1.5 V
+xmpn VN IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1       $ 1 uA into the NMOS diode
+xmnd VN VN VSS VSS sg13_hv_nmos w=2u l=4u ng=1       $ NMOS diode for the sinks: 0.5 uA/um, gm/ID about 6 (tables: gmid_sg13_hv_nmos, L 4 um)
+* ================= timing ramp =================
+xmos XS VN VSS VSS sg13_hv_nmos w=2u l=4u ng=1       $ I_OS = 1 uA, same unit as xmnd; L 4 um: ro holds the current while X falls 1.7 V
+xmsw X Q XS VSS sg13_hv_nmos w=1u l=0.45u ng=1       $ ramp switch, closed while Q is high: R_on << ramp's 1/gm
+xmpc X Q VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1       $ precharge X to VDD while Q is low: 150 fF in a few ns
+xmch VSS X VSS VSS sg13_hv_nmos w=6u l=4u ng=1       $ C_H, NMOS in inversion (X 1.6-3.3 V): 4.3 fF/um2 x 24 um2 = 103 fF; with X's 20 fF, T_r 250 ns at tt (30 um2 gave 290 ns)
+xixn T X VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       $ INVX: trip at about VDD/2 (PMOS 3x), L 1 um limits crowbar current on the slow ramp
+xixp T X VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
+* ================= power-on reset =================
+xmpp BV IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1       $ 1 uA into C_P only when the bias current flows
+xmcp VSS BV VSS VSS sg13_hv_nmos w=4u l=4u ng=1      $ C_P, about 70 fF: BV needs about 150 ns of valid current to pass VDD/2
+xipn POR BV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1    $ POR = not BV
+xipp POR BV VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
+* ================= UP latch (NOR latch, reset-dominant) =================
+xicun CUPB CUP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ minimum gates: logic loads of a few fF
+xicup CUPB CUP VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+* SETU = NOR(CUPB, RSTF): CUP high and RST down for 20 ns
+xsun1 SETU CUPB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsun2 SETU RSTF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsup1 SETU CUPB SU1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xsup2 SU1 RSTF VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+* PUB = NOR(SETU, PU)
+xbun1 PUB SETU VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xbun2 PUB PU VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xbup1 PUB SETU BU1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xbup2 BU1 PU VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+* PU = NOR(PUB, T, POR)
+xpun1 PU PUB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xpun2 PU T VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xpun3 PU POR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xpup1 PU PUB PU1 VDD sg13_hv_pmos w=3u l=0.4u ng=1
+xpup2 PU1 T PU2 VDD sg13_hv_pmos w=3u l=0.4u ng=1
+xpup3 PU2 POR VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1
+* ================= DN latch, the same =================
+xicdn CDNB CDN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xicdp CDNB CDN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xsdn1 SETD CDNB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsdn2 SETD RSTF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsdp1 SETD CDNB SD1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xsdp2 SD1 RSTF VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xbdn1 PDB SETD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xbdn2 PDB PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xbdp1 PDB SETD BD1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xbdp2 BD1 PD VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xpdn1 PD PDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xpdn2 PD T VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xpdn3 PD POR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xpdp1 PD PDB PD1 VDD sg13_hv_pmos w=3u l=0.4u ng=1
+xpdp2 PD1 T PD2 VDD sg13_hv_pmos w=3u l=0.4u ng=1
+xpdp3 PD2 POR VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1
+* ================= Q = PU | PD =================
+xqbn1 QB PU VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xqbn2 QB PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xqbp1 QB PU QB1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xqbp2 QB1 PD VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xqn Q QB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1      $ drives the ramp switches and the RST logic
+xqp Q QB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+* ================= RST = Q | POR, starved fall =================
+xrdn1 RDB Q VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xrdn2 RDB POR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xrdp1 RDB Q RD1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xrdp2 RD1 POR VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xrstp RST RDB VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1  $ fast rise: 20 fF in about 2 ns
+xrstn RST RDB RS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xrsts RS VN VSS VSS sg13_hv_nmos w=2u l=4u ng=1      $ starved fall: one unit of xmnd, 1 uA from I_REF
+xcrst RST VSS cap_cmim w=3u l=3u                      $ 14 fF own load (1.5 fF/um2 + edge), about half of RST's 30 fF with gates and route: 0.8 VDD x 30 fF / 1 uA = 80 ns
+* ================= RSTF: up with RST, down about 20 ns after RST is down =================
+xhln HL RST VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1   $ low-threshold sense of RST (strong NMOS, weak PMOS: trip near the NMOS threshold, about 0.6 V)
+xhlp HL RST VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1   $ weak: also limits crowbar current during RST's slow fall
+xdlp DL HL VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1     $ DL rises fast when RST rises
+xdln DL HL DLS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xdls DLS VN VSS VSS sg13_hv_nmos w=1u l=4u ng=1      $ starved fall, 0.5 uA
+xcdl DL VSS cap_cmim w=1.5u l=1.5u                    $ 3.6 fF own load beside about 5 fF of gates and drains: RSTF about 20 ns after RST (6.3 fF gave 32 ns, none 8 ns)
+xfbn DLB DL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xfbp DLB DL VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xffn RSTF DLB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ RSTF driver: a minimum NMOS gate and its route
+xffp RSTF DLB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+* ================= RSTB = not RSTF, fast =================
+* The reset gate's SUM dummy and PMOS half (gates on RSTB) must turn the other way as the finisher
+* opens, not while the loop is still closed (hokdet_rstsw): RSTB is RSTF inverted, one gate later,
+* with fast edges (load: the PMOS half 0.3/0.4, the dummy 0.3/0.5 and route, about 8 fF: about 1 ns).
+xrbn RSTB RSTF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xrbp RSTB RSTF VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+* ================= UP / DN outputs =================
+xu1n UPB PU VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xu1p UPB PU VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xu2n UP UPB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1   $ drives a level-shifter input and an OR gate
+xu2p UP UPB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xd1n DNB PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xd1p DNB PD VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xd2n DN DNB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xd2p DN DNB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+.ends hokdet_oneshot
