@@ -17,11 +17,12 @@ tables:
 	python3 tables/gmid.py
 	python3 tables/delay.py
 
-# The sequencer, compiled by Icarus for ngspice's d_cosim (ivlng).
-rtl: build/rtl/hokdet_seq.vvp
-build/rtl/hokdet_seq.vvp: rtl/hokdet_seq.sv
+# The sequencer, compiled by Icarus for ngspice's d_cosim (ivlng), into build/rtl (never committed).
+# N packets a test (64 in the chip); the pass band stays the RTL's. Compiled every time (under a
+# second), so a test of another N never leaves its build behind for the next run.
+rtl:
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -Wall -P hokdet_seq.N=$(N) -o build/rtl/hokdet_seq.vvp rtl/hokdet_seq.sv
 
 # CORNER is a process (tt, ss, ff), taken at TEMP on the configuration's corner of that process
 # nearest in temperature, or one of the configuration's corners by name.
@@ -42,10 +43,10 @@ args:
 	@$(pick_corner)
 
 sim: args rtl
-	@$(pick_corner); set -x; signoff sim $(CONFIG) $(SIM_BENCHES) --corner $$c $$at
+	@$(pick_corner); set -x; signoff sim $(CONFIG) $(SIM_BENCHES) --corner $$c $$at --samples 0
 
 testmode: args rtl
-	@$(pick_corner); set -x; signoff sim $(CONFIG) testmode --corner $$c $$at --at npk=$(N)
+	@$(pick_corner); set -x; signoff sim $(CONFIG) testmode --corner $$c $$at --at npk=$(N) --samples 0
 
 # make's own argument checks, and then the whole sign-off run; SIGNOFF OPEN exits 0, FAIL does not.
 test: rtl test-make signoff

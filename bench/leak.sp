@@ -4,8 +4,8 @@ leak: total leakage into SUM of the channel's devices, injector included (second
 * source, whose current is the leakage; AMP (= FB) swept over the integrating range 0.8 to 1.2 V, so
 * the open reset gate's channel leakage counts too. The reset gate, finisher and injector lines are
 * held at their idle levels by bench sources (the one-shot and shifters idle). i_leak_fa is the
-* largest magnitude over the sweep. gmin_fa is the part of it that the simulator's gmin (1e-12 S)
-* makes: the difference against a run with gmin at 1e-18 S.
+* largest magnitude over the sweep. gmin_fa is the part of it that the simulator's gmin (as the
+* configuration sets it for every bench) makes: the difference against a run with gmin at 1e-18 S.
 .include $ROOT/spice/hokdet_core.spice
 .include $ROOT/spice/hokdet_injector.spice
 .include $ROOT/spice/hokdet_comp.spice
@@ -31,7 +31,6 @@ xcdn vdd 0 vl amp cdn ib_cdn hokdet_comp
 xit_load it it vdd vdd sg13_hv_pmos w=1u l=2u
 xinj vdd 0 vref sum stb pol hokdet_injector
 .control
-option gmin=1e-12
 dc vamp 0.8 1.2 0.05
 let i_fa = 1e15*abs(i(vsum))
 let i_leak_fa = vecmax(i_fa)

@@ -18,7 +18,7 @@ foreach run 1 2
     alterparam i_after=-1n
     reset
   end
-  tran 20n 59u
+  tran 20n 59u uic
   let fewest = $fewest_text
   meas tran vdd_end find v(vdd) at=58u
   let th = vdd_end/2

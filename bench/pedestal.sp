@@ -3,7 +3,8 @@ pedestal: V_amp's step across a reset with no input current (review DR3)
 * The core with the 1 pF detector on SUM, AMP joined to FB as in the channel, both real comparators on
 * AMP, biased by hokdet_bias from I_REF; no input current. The reset lines come from the real
 * hokdet_oneshot, fired by CUP (at 3 us) and then CDN (at 4.5 us), each a comparator-like 40 ns high
-* level through 1 kOhm with 1 ns edges. The supply ramps in 1 us, so the power-on reset sets the latches.
+* level through 1 kOhm with 1 ns edges. The supply ramps in 1 us from every node at 0 V (uic; the
+* reference capacitors start at their levels), so the power-on reset sets the latches.
 * Definition: ped = V_amp 300 ns after RSTF has fallen, less V_amp when RST has begun to fall (90 %).
 * This is the step that the charge per pulse feels: after each reset V_amp starts its ramp from the
 * post-reset level, so q1n's charge error is C2 x ped beyond the OTA offset, which has its own row
@@ -17,13 +18,13 @@ vvdd vdd 0 pwl(0 0 1u {vdd})
 * references as bench DAC outputs, 1 kOhm with 10 nF, present from the start (their RC is 10 us)
 vref_s vref_s 0 1.0
 rref vref_s vref 1k
-cref vref 0 10n
+cref vref 0 10n ic=1.0
 vvh_s vh_s 0 1.2
 rvh vh_s vh 1k
-cvh vh 0 10n
+cvh vh 0 10n ic=1.2
 vvl_s vl_s 0 0.8
 rvl vl_s vl 1k
-cvl vl 0 10n
+cvl vl 0 10n ic=0.8
 * I_REF: 1 uA with 1 GOhm in parallel
 iiref vdd iref pwl(0 0 1u 1u)
 riref vdd iref 1G
@@ -44,7 +45,7 @@ xcu up 0 cparasitic c=5f
 xcd dn 0 cparasitic c=5f
 .save v(amp) v(sum) v(vref) v(rst) v(rstf) v(vdd)
 .control
-tran 0.5n 6u
+tran 0.5n 6u uic
 meas tran vdd_end find v(vdd) at=2.9u
 let v90 = 0.9*vdd_end
 let vhalf = 0.5*vdd_end

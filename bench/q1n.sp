@@ -1,7 +1,8 @@
 q1n: charge per pulse at +1 nA and -1 nA, whole channel on transistors
 * Rows: q_per_pulse, q_per_pulse_mc (q_fc), function_typ (q_err_pct).
 * Each sign is its own run from a supply ramp: I_in steps on at t_on, and q = |I_in| x the mean period
-* over the first three pulses (two whole periods, the first pulse starting from V_amp at VREF).
+* over the first three pulses after t_on (two whole periods; pulses that the power-up fires, before
+* t_on, are not counted).
 * +1 nA is conventional current into SUM: V_amp falls and fires DN; -1 nA fires UP.
 * q_fc is the sign farther from 20 fC; q_err_pct its error in % of 20 fC.
 .include $ROOT/spice/hokdet_channel.spice
@@ -12,21 +13,21 @@ iin 0 sum pwl(0 0 {t_on} 0 {t_on+10n} {iin_a})
 xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .save v(up) v(dn) v(vdd)
 .control
-tran 20n 80u
+tran 20n 80u uic
 meas tran vdd_end find v(vdd) at=79u
 let th = vdd_end/2
-meas tran tdn1 when v(dn)=$&th rise=1
-meas tran tdn3 when v(dn)=$&th rise=3
+meas tran tdn1 when v(dn)=$&th rise=1 from=4u
+meas tran tdn3 when v(dn)=$&th rise=3 from=4u
 let q_dn = 1e15*1e-9*(tdn3-tdn1)/2
 print q_dn
 set q_dn_text = "$&q_dn"
 alterparam iin_a=-1n
 reset
-tran 20n 80u
+tran 20n 80u uic
 meas tran vdd_end2 find v(vdd) at=79u
 let th2 = vdd_end2/2
-meas tran tup1 when v(up)=$&th2 rise=1
-meas tran tup3 when v(up)=$&th2 rise=3
+meas tran tup1 when v(up)=$&th2 rise=1 from=4u
+meas tran tup3 when v(up)=$&th2 rise=3 from=4u
 let q_up = 1e15*1e-9*(tup3-tup1)/2
 print q_up
 let q_dn_kept = $q_dn_text

@@ -14,7 +14,7 @@
 * hokdet_lsdn. Bridge delays are set (XSPICE defaults to 1 ns): inputs switch 10 ps after the
 * crossing of half of DVDD, outputs leave the DACs with 100 ps edges and get their real edges from
 * the kit buffers.
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * input buffer on UPDN_LV (the sequencer's input cell)
 xseq_ib seq_updn_b UPDN_LV dvdd 0 sg13g2_buf_1

@@ -1,4 +1,4 @@
-* hokdet_injector: self-test charge injector, one packet of about 10.25 fC into SUM per rising edge of STB.
+* hokdet_injector: self-test charge injector, one packet of about 10.27 fC into SUM per rising edge of STB.
 * Ports: VDD VSS VREF SUM STB POL (STB, POL are 0/VDD logic from hokdet_lsup).
 *
 * C_inj (node top = PLUS, the top plate; node bot = MINUS) is switched in two non-overlapping phases:
@@ -13,6 +13,9 @@
 * opening and by s2 opening. s1 and s2 are the same device, driven by the same gate drivers with
 * equal loads, and each opens against a low impedance (VREF's 10 nF, SUM's 1 pF detector), so
 * d1 = d2 to first order and their charge cancels; what is left is the same for both signs.
+* Each switch gate falls through a starved driver (about 1.5 V/ns), slow beside the switch's own
+* R_on C time, so most of the channel charge leaves through the low-impedance side and what
+* reaches top (d1, d2: about 30 mV) depends little on the two drivers' and switches' mismatch.
 * The bottom plate is driven by an inverter supplied from VREF (PMOS source and n-well at VREF):
 * its levels are exactly VREF and VSS, and with a 0/VDD gate the PMOS conducts only below
 * VREF - |V_TP| (about 0.3 V) and the NMOS only above V_TN (0.6 V), so it has no crowbar.
@@ -20,14 +23,15 @@
 
 .subckt hokdet_injector VDD VSS VREF SUM STB POL
 
-* ---- C_inj: 10.26 fF drawn = 1.5 fF/um2 x 2.562^2 um2 + 40 aF/um x 10.25 um of edge. About 2.6%
-* above C2/10 (C2 = 99.96 fF): 2% for the 102 mV packet of the second plan review, and 0.55% that the
-* first core run lost to C2's strays and the OTA's finite gain (V_amp moved 9.966 mV per fC,
-* i.e. 100.3 fF effective), so that the packet moves V_amp by 102 mV with all of it counted.
+* ---- C_inj: 10.27 fF drawn = 1.5 fF/um2 x 2.5634^2 um2 + 40 aF/um x 10.25 um of edge. About 2.7%
+* above C2/10 (C2 = 99.96 fF): 2% for the 102 mV packet of the second plan review, and 0.7% that the
+* core's strays and the OTA's finite gain (V_amp moves 9.96 mV per fC, i.e. 100.4 fF effective) and
+* the switches' residue take, so that the packet moves V_amp by 102 mV at tt with all of it counted,
+* centred in 100.5-103.5 mV for the mismatch spread.
 * Square, for the least edge share (edge 4% of C_inj, so C_inj/C2 moves +0.3%/-0.2% at the
 * bcs/wcs cap corners, where only the area term scales). mm_ok=1: its mismatch is drawn
 * (kit: 1%/sqrt(area in um2), 0.39% here; C2's is 0.12%).
-xcinj top bot cap_cmim w=2.562u l=2.562u mm_ok=1
+xcinj top bot cap_cmim w=2.5634u l=2.5634u mm_ok=1
 * estimate: 1 fF of wire on top (it sits at VREF whenever a packet is counted, so it adds no charge)
 xctop top VSS cparasitic c=1f
 * estimate: 1 fF of wire on the bottom plate (driven; adds no charge)
@@ -35,7 +39,7 @@ xcbot bot VSS cparasitic c=1f
 
 * ---- switches: NMOS, gate 0/VDD on nodes at VREF (1 V): V_GS = 2.3 V, V_ov about 1.3 V with body
 * effect; W 0.3 um, L 0.5 um: R_on about 10 kOhm, so top settles in ps against C_inj; channel charge
-* about W L C_ox V_ov = 0.3 fC, cancelled between s1 and s2 as above. L 0.5 um (not the 0.45 um
+* about W L C_ox V_ov = 1 fC, cancelled between s1 and s2 as above. L 0.5 um (not the 0.45 um
 * minimum) for less subthreshold leakage (tables: gmid_sg13_hv_nmos, L 0.5 um, 27 C, V_GS 0:
 * 1.4e-14 A/um at 1.5 V V_DS; s2 sees only the OTA's offset, about 1 mV, so under 1 fA).
 * s2: drain on SUM, the least diffusion the kit draws (W 0.3 um x z1 0.34 um).
@@ -49,9 +53,9 @@ xs2 SUM p2g top VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
 xbp bot bsel VREF VREF sg13_hv_pmos w=1u l=0.5u ng=1
 xbn bot bsel VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
 
-* ---- logic, all on VDD, with no feedback loop (a single operating point, found by Newton).
-* Near-minimum devices: every load is a few fF and a phase lasts hundreds of ns, so gate delays of
-* 0.1-0.5 ns serve. Inverters: NMOS 0.3/0.5 um, PMOS 0.6/0.5 um (tables: gmid_sg13_hv_nmos and
+* ---- logic, all on VDD, with no feedback loop (a single operating point, found by Newton; a
+* cross-coupled NOR generator was tried first and its operating point did not converge).
+* Near-minimum devices: every load is a few fF and a phase lasts hundreds of ns. Inverters: NMOS 0.3/0.5 um, PMOS 0.6/0.5 um (tables: gmid_sg13_hv_nmos and
 * _pmos, L 0.5 um, 27 C, V_GS 2 V: 194 vs 56 uA/um, so the PMOS at twice the width gives edges
 * within a factor of 2). NOR2: series PMOS 1.2/0.5 um.
 * input buffers: STB -> stbb -> stbi; POL -> polb
@@ -61,8 +65,8 @@ xi2n stbi stbb VSS VSS sg13_hv_nmos w=0.3u l=0.5u
 xi2p stbi stbb VDD VDD sg13_hv_pmos w=0.6u l=0.5u
 xi3n polb POL VSS VSS sg13_hv_nmos w=0.3u l=0.5u
 xi3p polb POL VDD VDD sg13_hv_pmos w=0.6u l=0.5u
-* delay line c1..c5 for the non-overlap gaps: L 2 um (drive / 4, load x 4) makes each stage a delay
-* g of about 1 ns, so the gaps are ns, not a few tens of ps of near-minimum gates.
+* delay line c1..c5 for the non-overlap gaps: L 8 um (drive / 16, load x 16) makes each stage a delay
+* g of about 12 ns at tt, so every gap is several times the 3-4 ns of a starved switch-gate edge.
 xd1n c1 stbi VSS VSS sg13_hv_nmos w=0.3u l=8u
 xd1p c1 stbi VDD VDD sg13_hv_pmos w=0.6u l=8u
 xd2n c2 c1 VSS VSS sg13_hv_nmos w=0.3u l=8u
@@ -76,8 +80,9 @@ xd5p c5 c4 VDD VDD sg13_hv_pmos w=0.6u l=8u
 
 * non-overlapping phases, feed-forward: n1 = NOR(stbi, c4) is high only while stbi and its 4g copy
 * are both low; n2 = NOR(c1, c5) only while both are high. On STB's rise n1 falls at 0 and n2
-* rises at 5g; on its fall n2 falls at 1g and n1 rises at 4g: gaps of 5g and 3g, on drivers that
-* are the same devices with the same loads, so the gaps stand at every corner.
+* rises at 5g; on its fall n2 falls at 1g and n1 rises at 4g: gaps of 5g and 3g (tt: s1 off at
+* 5 ns, bottom plate at 48 ns, s2 on at 59 ns; s2 off at 19 ns, bottom plate back at 50 ns, s1 on
+* at 57 ns), on drivers that are the same devices with the same loads.
 xn1a n1 stbi VSS VSS sg13_hv_nmos w=0.3u l=0.5u
 xn1b n1 c4 VSS VSS sg13_hv_nmos w=0.3u l=0.5u
 xn1c n1x stbi VDD VDD sg13_hv_pmos w=1.2u l=0.5u
@@ -86,7 +91,9 @@ xn2a n2 c1 VSS VSS sg13_hv_nmos w=0.3u l=0.5u
 xn2b n2 c5 VSS VSS sg13_hv_nmos w=0.3u l=0.5u
 xn2c n2x c1 VDD VDD sg13_hv_pmos w=1.2u l=0.5u
 xn2d n2 c5 n2x VDD sg13_hv_pmos w=1.2u l=0.5u
-* phase-1 driver: n1 -> n1b -> p1g (s1 gate)
+* phase-1 driver: n1 -> n1b -> p1g (s1 gate). The second inverter is starved by a series
+* 0.3/8 um device on its output side, gate on the rail (about 2 uA): p1g's edges take about 3 ns
+* (3.0 to 0.3 V), and the starver's channel, not a shared internal node, is what p1g sees.
 xg1an n1b n1 VSS VSS sg13_hv_nmos w=0.3u l=0.5u
 xg1ap n1b n1 VDD VDD sg13_hv_pmos w=0.6u l=0.5u
 xg1bn g1n n1b VSS VSS sg13_hv_nmos w=0.3u l=0.5u
@@ -101,8 +108,8 @@ xg2bp g2p n2b VDD VDD sg13_hv_pmos w=0.6u l=0.5u
 xg2sn p2g VDD g2n VSS sg13_hv_nmos w=0.3u l=8u
 xg2sp p2g VSS g2p VDD sg13_hv_pmos w=0.3u l=8u
 
-* bottom-plate step: c4 (stbi 4g late), so the plate steps about 6g after STB rises (s1 open since
-* 3g) and steps back about 6g after STB falls (s2 open since 3g). The charge of a packet does not
+* bottom-plate step: c4 (stbi 4g late), so the plate steps about 4g after STB rises (s1 open since
+* well under 1g) and steps back about 4g after STB falls (s2 open since about 1.5g). The charge of a packet does not
 * depend on whether the step comes before or after s2 closes, only that it falls between s1 opening
 * and s2 opening, and that the step back comes after s2 has opened.
 * bsel = XOR(c4, polb) = NOT(c4 polb + NOR(c4, polb)): high (bot at VSS) during the step with

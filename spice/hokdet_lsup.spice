@@ -6,17 +6,17 @@
 * the same gate drive, DVDD. When A falls the driver of A sinks mn2's current for the ns that the
 * latch takes to flip; in the steady state no current flows.
 * Sized at the hardest pair (review DR9): DVDD 1.08 V against VDD 3.6 V, sf, 0 C. There an NMOS with
-* 1.08 V on its gate must overpower a PMOS with 3.6 V on its gate. At W/L 2 um/0.5 um the NMOS
-* carries 57 uA (sf, 0 C, V_GS 1.08 V, measured: 28.5 uA/um); the PMOS 0.3 um/2 um at V_GS 3.6 V
-* carries about 8 uA (tables: gmid_sg13_hv_pmos, L 2 um, V_GS 2 V, 27 C, scaled to 3.6 V), so each
-* pull-down wins by about 7:1 and the latch flips in a few ns.
+* 1.08 V on its gate must overpower a PMOS with 3.6 V on its gate. Measured there (single devices,
+* V_DS 1.8 V and 3.6 V): the pull-down, W/L 2 um/0.5 um, carries 59 uA; the load, 0.3 um/4 um,
+* 11 uA (at L 2 um it was 22 uA, a margin of only 2.7:1). Each pull-down wins by over 5:1 and the
+* latch flips in about 2 ns.
 .subckt hokdet_lsup A Y VDD DVDD VSS
 * pull-downs: W 2 um, L 0.5 um (ratio above; L above the 0.45 um minimum for matching of the pair)
 xmn1 n1 A VSS VSS sg13_hv_nmos w=2u l=0.5u ng=2
 xmn2 n2 DVDD A VSS sg13_hv_nmos w=2u l=0.5u ng=2
-* cross-coupled loads: weak on purpose, W 0.3 um, L 2 um (ratio above)
-xmp1 n1 n2 VDD VDD sg13_hv_pmos w=0.3u l=2u
-xmp2 n2 n1 VDD VDD sg13_hv_pmos w=0.3u l=2u
+* cross-coupled loads: weak on purpose, W 0.3 um, L 4 um (ratio above)
+xmp1 n1 n2 VDD VDD sg13_hv_pmos w=0.3u l=4u
+xmp2 n2 n1 VDD VDD sg13_hv_pmos w=0.3u l=4u
 * output inverter on n1 (low when A is high): Y = A. NMOS 0.6 um, PMOS 1.2 um at L 0.5 um drive the
 * injector's input inverter (about 3 fF) and wire in well under 1 ns.
 xmn3 Y n1 VSS VSS sg13_hv_nmos w=0.6u l=0.5u

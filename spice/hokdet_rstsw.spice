@@ -9,13 +9,20 @@
 *   This needs RSTB to rise with RSTF's fall (the complement of RSTF): with RSTB the complement of
 *   RST, the dummy acts while the loop is still closed and cancels nothing, and the finisher alone
 *   leaves +6.2 mV (3.0 V) and +8.7 mV (3.6 V) at tt (bench/pedestal.sp, first cut).
-* - The finisher is sized against the dummy, not the other way: the dummy is near the least device,
-*   and both were set from the measured split (bench/pedestal.sp, swept at tt, ss_cold and ff_hot,
-*   3.0 and 3.6 V): finisher 0.67/0.45 with dummy 0.3/0.5 leaves -0.49 / +0.86 mV (tt),
-*   -0.30 / +0.95 mV (ss_cold), -0.83 / +0.66 mV (ff_hot) at 3.0 / 3.6 V. A longer dummy L flattens
-*   the supply slope, a wider finisher raises the centre (about 25 mV per um); about 1.3 mV per 0.6 V
-*   of supply slope is left, so the margin to 1 mV is thin. Slower RSTF/RSTB edges (10-30 ns) were
-*   tried and make it worse: the finisher's charge is not absorbed through its own weak channel.
+* - The finisher is sized against the dummy, not the other way: the dummy is near the least device.
+*   Against the real one-shot's edges (RSTF falls in about 0.35 ns, RSTB rises 0.09 ns after it),
+*   the split was measured with bench/pedestal.sp's deck and the parts taken apart one at a time
+*   (tt, 3.0 / 3.6 V, mV on V_amp): finisher 0.67/0.45 with no dummy +14.1 / +20.1; finisher
+*   0.3/0.45 with no dummy +5.0 / +6.8; dummy 0.3/0.5 -12.2 / -16.8. Nearly all of the finisher's
+*   charge (about 0.88) lands on SUM, since SUM carries the 1 pF detector and the FB side only
+*   tens of fF. Finisher W moves the pedestal by about +25 mV/um at 3.0 V and +36 mV/um at 3.6 V.
+*   The row also holds two parts that no sizing here removes: V_amp at RST's 90 % point sits about
+*   0.85 mV below the settled reset level (the main gate's fall, absorbed later), which adds
+*   +0.85 mV, and the first reset of the bench, fired from a railed OTA, reads about 0.5 mV above
+*   the second. The finisher width centres the spread of all of it over the four corners and both
+*   supplies: 0.575/0.45 with dummy 0.3/0.5 gives -0.74 to +0.73 mV (tt, ss_cold, ss_hot, ff_hot;
+*   3.0 and 3.6 V; both resets). About 0.4 mV of supply slope per 0.6 V is left: every NMOS knob
+*   (finisher W or L, dummy L) scales about 1.5x from 3.0 to 3.6 V, so none of them flattens it.
 * SUM-side diffusions are kept minimal (leakage budget 20 fA at 27 C): single fingers.
 .subckt hokdet_rstsw A B RST RSTB RSTF VREF VSS
 * main NMOS: W/L 1/1; R_on 5.8 kOhm at ss 3.0 V 0 C, 8.1 kOhm at ss 3.0 V 70 C (budget 10 kOhm);
@@ -23,8 +30,9 @@
 XMN  A RST  B VSS sg13_hv_nmos w=1u l=1u ng=1
 * PMOS half: minimum size (0.3/0.4) in an n-well at VREF, so no back bias and no junction bias on SUM
 XMP  A RSTB B VREF sg13_hv_pmos w=0.3u l=0.4u ng=1
-* finisher: NMOS 0.67/0.45 (minimum L) on RSTF, twice the dummy's gate area (charge split measured, see above)
-XMF  A RSTF B VSS sg13_hv_nmos w=0.67u l=0.45u ng=1
-* SUM dummy: NMOS 0.3/0.5, source and drain on A, gate on RSTB: half the finisher's gate area
+* finisher: NMOS 0.575/0.45 (minimum L, least charge) on RSTF; width from the measured split (see above),
+* 0.57 to 0.58 moves the pedestal 0.3 mV; R_on 4.3 kOhm (ss 0 C) to 5.8 kOhm (ss 70 C) at 3.0 V: R_on C2 0.6 ns
+XMF  A RSTF B VSS sg13_hv_nmos w=0.575u l=0.45u ng=1
+* SUM dummy: NMOS 0.3/0.5, source and drain on A, gate on RSTB: least width; takes back 12 mV (3.0 V) of the finisher's 14-15 mV
 XMD  A RSTB A VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
 .ends hokdet_rstsw

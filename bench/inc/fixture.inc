@@ -3,6 +3,8 @@
 * References: each a DAC output, 1 kOhm with 10 nF to ground, as the architecture's bench states. They
 * are present from the start (the DAC is supplied apart from the channel): with 10 us in their RC, a
 * reference ramped with VDD would still be settling tens of us later. VDD, DVDD and I_REF ramp.
+* Power-up is a real start-up: the decks run their transients with uic, from every node at 0 V
+* (VDD is 0 V then) and the reference capacitors at their levels, so no operating point is guessed.
 * I_REF: 1 uA from a current source with 1 GOhm in parallel (review DR6).
 * Detector: the collecting electrode, 1 pF to ground; its leakage is part of I_in.
 .param t_ramp=2u
@@ -10,13 +12,13 @@ vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {t_ramp} {dvdd})
 vref_s vref_s 0 1.0
 rref vref_s vref 1k
-cref vref 0 10n
+cref vref 0 10n ic=1.0
 vvh_s vh_s 0 1.2
 rvh vh_s vh 1k
-cvh vh 0 10n
+cvh vh 0 10n ic=1.2
 vvl_s vl_s 0 0.8
 rvl vl_s vl 1k
-cvl vl 0 10n
+cvl vl 0 10n ic=0.8
 iiref vdd iref pwl(0 0 {t_ramp} 1u)
 riref vdd iref 1G
 cdet sum 0 1p
