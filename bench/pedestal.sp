@@ -2,10 +2,11 @@ pedestal: V_amp's step across a reset with no input current (review DR3)
 * Row: pedestal (ped_abs_mv), at VDD 3.0 and 3.6 V.
 * The core with the 1 pF detector on SUM, AMP joined to FB as in the channel, both real comparators on
 * AMP, biased by hokdet_bias from I_REF; no input current. The reset lines come from the real
-* hokdet_oneshot, fired by CUP (at 3 us) and then CDN (at 4.5 us), each a comparator-like 40 ns high
+* hokdet_oneshot, fired by CUP (at 5 us) and then CDN (at 6.5 us), each a comparator-like 40 ns high
 * level through 1 kOhm with 1 ns edges. The supply ramps in 1 us from every node at 0 V (uic; the
 * reference capacitors start at their levels), so the power-on reset sets the latches.
-* Definition: ped = V_amp 300 ns after RSTF has fallen, less V_amp when RST has begun to fall (90 %).
+* Definition: ped = V_amp 300 ns after RSTF has fallen, less V_amp 10 ns before RST begins to fall
+* (its 99 % point): the settled level in reset, before the main gate's own charge moves it.
 * This is the step that the charge per pulse feels: after each reset V_amp starts its ramp from the
 * post-reset level, so q1n's charge error is C2 x ped beyond the OTA offset, which has its own row
 * (ota_offset) and is present both before and after. ped_abs_mv is the larger magnitude of the two
@@ -36,25 +37,26 @@ xcup vdd 0 amp vh cup_c ib_cup hokdet_comp
 xcdn vdd 0 vl amp cdn_c ib_cdn hokdet_comp
 xos vdd 0 cup cdn it rst rstb rstf up dn hokdet_oneshot
 * the comparators' own outputs here load only themselves; the one-shot is fired from the bench
-vcup cup_s 0 pwl(0 0 3u 0 3.001u {vdd} 3.041u {vdd} 3.042u 0)
+vcup cup_s 0 pwl(0 0 5u 0 5.001u {vdd} 5.041u {vdd} 5.042u 0)
 rcup cup_s cup 1k
-vcdn cdn_s 0 pwl(0 0 4.5u 0 4.501u {vdd} 4.541u {vdd} 4.542u 0)
+vcdn cdn_s 0 pwl(0 0 6.5u 0 6.501u {vdd} 6.541u {vdd} 6.542u 0)
 rcdn cdn_s cdn 1k
 * UP and DN: a level shifter's and an OR gate's inputs, as an estimate of 5 fF each
 xcu up 0 cparasitic c=5f
 xcd dn 0 cparasitic c=5f
 .save v(amp) v(sum) v(vref) v(rst) v(rstf) v(vdd)
 .control
-tran 0.5n 6u uic
-meas tran vdd_end find v(vdd) at=2.9u
-let v90 = 0.9*vdd_end
+tran 0.5n 8u uic
+meas tran vdd_end find v(vdd) at=4.9u
+let v99 = 0.99*vdd_end
 let vhalf = 0.5*vdd_end
 set worst_text = 0
-foreach t_fire 2.99u 4.49u
+foreach t_fire 4.99u 6.49u
   let worst = $worst_text
-  meas tran t_a when v(rst)=$&v90 fall=1 from=$t_fire
+  meas tran t_a when v(rst)=$&v99 fall=1 from=$t_fire
   meas tran t_f when v(rstf)=$&vhalf fall=1 from=$&t_a
-  meas tran va find v(amp) at=$&t_a
+  let t_ref = t_a - 10n
+  meas tran va find v(amp) at=$&t_ref
   let t_b = t_f + 300n
   meas tran vb find v(amp) at=$&t_b
   let p = 1000*(vb - va)

@@ -35,7 +35,7 @@ rpol pol_s pol_in 50
 xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .save v(up) v(dn) v(seq_done) v(seq_pass) v(seq_c0) v(seq_c1) v(seq_c2) v(seq_c3) v(seq_c4) v(seq_c5) v(seq_c6) v(seq_c7)
 .control
-tran 20n $&t_stop 0 20n uic
+tran 20n $&t_stop uic
 let t_end = t_stop - 20n
 set worst_text = -1
 foreach test 1 2

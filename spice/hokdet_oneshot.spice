@@ -8,10 +8,11 @@
 * RST: fast rise, falling edge starved by an NMOS mirror of IT (1 uA into about 30 fF, DR3).
 * RSTB: the complement of RSTF, fast: it rises as the finisher opens (hokdet_rstsw needs that).
 * RSTF: rises with RST, falls about 20 ns after RST is down (low-threshold sense + starved delay).
-* POR: node BV starts at 0 at power-up and is charged only by a mirror of IT: until the bias
-* current flows (which needs VDD above about 2 V) and has charged C_P, RST is held high and the
-* latches are held reset.
-* Supply current: IT diode 1 uA + NMOS-side diode 1 uA static; I_OS 1 uA only during a pulse.
+* POR: RST is held high and the latches reset until the bias current flows, VDD is above V_DET
+* (about 2.6 V tt, 2.35-2.85 V over corners) and VDD has stopped rising (below about 0.2 V/us);
+* then BV, charged from I_REF, releases it about 0.12 us later (review DR1).
+* Supply current: IT diode 1 uA + NMOS-side diode 1 uA + POR level detector 0.5 uA static; I_OS
+* 1 uA only during a pulse.
 * IT: hokdet_bias sinks 1 uA from IT; a PMOS diode to VDD holds it (docs/interfaces.md).
 .subckt hokdet_oneshot VDD VSS CUP CDN IT RST RSTB RSTF UP DN
 * ================= bias =================
@@ -26,8 +27,36 @@ xmch VSS X VSS VSS sg13_hv_nmos w=6u l=4u ng=1       $ C_H, NMOS in inversion (X
 xixn T X VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       $ INVX: trip at about VDD/2 (PMOS 3x), L 1 um limits crowbar current on the slow ramp
 xixp T X VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
 * ================= power-on reset =================
-xmpp BV IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1       $ 1 uA into C_P only when the bias current flows
-xmcp VSS BV VSS VSS sg13_hv_nmos w=4u l=4u ng=1      $ C_P, about 70 fF: BV needs about 150 ns of valid current to pass VDD/2
+* Holds POR high (RST high, latches reset) while any of these holds, then releases about 0.12 us
+* after the last one clears (BV charged from I_REF): (1) the bias current does not flow (VDD below about 2 V): nothing
+* charges BV; (2) VDD is below V_DET = V_SG(p) + V_GS(n) + V_GS(n sense), about 2.6 V at tt (2.35 V
+* ff 70 C, 2.85 V ss 0 C), where the OTA and comparators work; (3) VDD is still rising faster than
+* about 0.2 V/us. (3) is needed because VDD couples into SUM through the OTA's internal nodes
+* (tail, folding nodes, about 1 pF of input-pair gate) at about 22 fF/V: every 23 mV that VDD rises
+* after the last reset leaves 5 mV on V_amp, so the reset must outlast the supply's ramp.
+* At a supply already up at t = 0 (operating point) none holds: BV sits at VDD and POR is low.
+* Static current 0.5 uA (level detector 0.25 uA + its sense 0.25 uA); the ramp sense draws none at rest.
+* -- (2) level: diode stack from VDD into a 0.25 uA sink; the sense NMOS pulls E low once the
+* stack's foot PL2 passes its V_GS, i.e. VDD > V_DET
+xpla PL1 PL1 VDD VDD sg13_hv_pmos w=1u l=4u ng=1     $ 0.25 uA/um, V_SG about 0.95 V; long L: little process spread of V_ov (tables: gmid_sg13_hv_pmos, L 4 um)
+xplb PL1 PL1 PL2 VSS sg13_hv_nmos w=0.5u l=4u ng=1   $ 0.5 uA/um, V_GS about 0.8 V plus body effect (tables: gmid_sg13_hv_nmos, L 4 um); W sets V_DET: 1u gave 2.64 V tt, 0.5u 2.62 V
+xpls PL2 VN VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1    $ stack sink, quarter unit of xmnd: 0.25 uA
+xple E PL2 VSS VSS sg13_hv_nmos w=1u l=4u ng=1       $ sense, 0.25 uA/um at trip: V_GS about 0.72 V; W 1u moves V_DET 30 mV down from 0.5u
+xplp E IT VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1      $ E pull-up, quarter unit of xmpd: 0.25 uA
+* -- (3) ramp sense: C_S's displacement current C_S x dVDD/dt, mirrored 1:1, against about 97 nA from I_REF
+xcs S VDD S VSS sg13_hv_nmos w=10u l=10u ng=1        $ C_S, NMOS in inversion (VDD - S > 1.3 V): about 4.3 fF/um2 x 100 um2 = 0.43 pF; a 10 us ramp to 3.0-3.6 V gives 130-155 nA
+xsd S S VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1        $ diode: takes the displacement current and holds S near V_T, so S falls back within a few 100 ns of the ramp's end
+xsm H S VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1        $ 1:1 mirror of it into H
+xsp1 H1 IT VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1     $ three quarter units of xmpd in series: about 97 nA (simulated, I_REF 1 uA), so ramps above about 0.22 V/us hold
+xsp2 H2 IT H1 VDD sg13_hv_pmos w=0.5u l=4u ng=1
+xsp3 H IT H2 VDD sg13_hv_pmos w=0.5u l=4u ng=1
+xhbn HB H VSS VSS sg13_hv_nmos w=1u l=1u ng=1        $ HB = not H, trip near 0.8 V (weak PMOS): HB falls early on H's rise
+xhbp HB H VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
+* -- release delay: BV charged by 1 uA from I_REF, held at 0 by E (2) or HB (3)
+xmpp BV IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1       $ one unit of xmpd: 1 uA, flows only when the bias current does (1)
+xbre BV E VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1     $ holds BV at 0 while VDD < V_DET: sinks the 1 uA with E well above V_T
+xbrh BV HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1    $ holds BV at 0 while VDD rises
+xmcp VSS BV VSS VSS sg13_hv_nmos w=4u l=4u ng=1      $ C_P, about 70 fF: 1 uA takes BV to VDD/2 in about 0.12 us
 xipn POR BV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1    $ POR = not BV
 xipp POR BV VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
 * ================= UP latch (NOR latch, reset-dominant) =================

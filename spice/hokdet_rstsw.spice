@@ -16,13 +16,15 @@
 *   0.3/0.45 with no dummy +5.0 / +6.8; dummy 0.3/0.5 -12.2 / -16.8. Nearly all of the finisher's
 *   charge (about 0.88) lands on SUM, since SUM carries the 1 pF detector and the FB side only
 *   tens of fF. Finisher W moves the pedestal by about +25 mV/um at 3.0 V and +36 mV/um at 3.6 V.
-*   The row also holds two parts that no sizing here removes: V_amp at RST's 90 % point sits about
-*   0.85 mV below the settled reset level (the main gate's fall, absorbed later), which adds
-*   +0.85 mV, and the first reset of the bench, fired from a railed OTA, reads about 0.5 mV above
-*   the second. The finisher width centres the spread of all of it over the four corners and both
-*   supplies: 0.575/0.45 with dummy 0.3/0.5 gives -0.74 to +0.73 mV (tt, ss_cold, ss_hot, ff_hot;
-*   3.0 and 3.6 V; both resets). About 0.4 mV of supply slope per 0.6 V is left: every NMOS knob
-*   (finisher W or L, dummy L) scales about 1.5x from 3.0 to 3.6 V, so none of them flattens it.
+*   The pedestal bench takes V_amp's settled level in reset (10 ns before RST begins to fall) and
+*   its level 300 ns after RSTF has fallen, on resets fired after the power-up has settled. A first
+*   sizing (0.575/0.45) was centred on an earlier reference, RST's 90 % point, where the main gate's
+*   falling edge had already moved V_amp by about 0.85 mV; on the settled reference it read -1.2 to
+*   -2.7 mV. With 0.64/0.45 the bench gives (worst of two resets, magnitude, mV): tt 0.47 (3.0 V),
+*   0.80 (3.6 V); ss_cold 0.18, 0.83; ss_hot 0.45, 0.47; ff_hot 0.78, 0.67. Mismatch at the earlier
+*   sizing moved it by about 0.14 mV (sigma, six seeds at tt, 3.6 V), so the worst corners keep
+*   little more than one sigma. A supply slope of 0.1 to 0.5 mV per 0.6 V is left: every NMOS knob
+*   (finisher W or L, dummy L) scales about 1.5x from 3.0 to 3.6 V, as the slope does.
 * SUM-side diffusions are kept minimal (leakage budget 20 fA at 27 C): single fingers.
 .subckt hokdet_rstsw A B RST RSTB RSTF VREF VSS
 * main NMOS: W/L 1/1; R_on 5.8 kOhm at ss 3.0 V 0 C, 8.1 kOhm at ss 3.0 V 70 C (budget 10 kOhm);
@@ -30,9 +32,11 @@
 XMN  A RST  B VSS sg13_hv_nmos w=1u l=1u ng=1
 * PMOS half: minimum size (0.3/0.4) in an n-well at VREF, so no back bias and no junction bias on SUM
 XMP  A RSTB B VREF sg13_hv_pmos w=0.3u l=0.4u ng=1
-* finisher: NMOS 0.575/0.45 (minimum L, least charge) on RSTF; width from the measured split (see above),
-* 0.57 to 0.58 moves the pedestal 0.3 mV; R_on 4.3 kOhm (ss 0 C) to 5.8 kOhm (ss 70 C) at 3.0 V: R_on C2 0.6 ns
-XMF  A RSTF B VSS sg13_hv_nmos w=0.575u l=0.45u ng=1
-* SUM dummy: NMOS 0.3/0.5, source and drain on A, gate on RSTB: least width; takes back 12 mV (3.0 V) of the finisher's 14-15 mV
+* finisher: NMOS 0.64/0.45 on RSTF: minimum L for the least charge; W from the measured split (see
+* above), each 0.01 um moves the pedestal about 0.3 mV; R_on 4.3 kOhm (ss 0 C) to 5.8 kOhm (ss 70 C)
+* at 3.0 V, so R_on*C2 = 0.6 ns settles the residue well within its 20 ns
+XMF  A RSTF B VSS sg13_hv_nmos w=0.64u l=0.45u ng=1
+* SUM dummy: NMOS 0.3/0.5, source and drain on A, gate on RSTB: least width; takes back 12.2 mV
+* at 3.0 V (16.8 mV at 3.6 V), about what the finisher and the PMOS half leave together
 XMD  A RSTB A VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
 .ends hokdet_rstsw

@@ -2,3 +2,63 @@
 
 Each failure met while designing hokdet: what failed, its cause, and its fix. Newest last.
 
+## The core (OTA, reset gate, capacitor array)
+- Reset phase margin was 52.8 deg at tt. Cause: a large top mirror (16/6 x 2 at 4 uA) put a pole near
+  5 MHz. Fix: mirror 4/4 at 8 uA with a 16 uA tail; 65.5 deg (bench stb, tt).
+- Pedestal was +6.2 mV (3.0 V) and +8.7 mV (3.6 V) at tt. Cause: the SUM dummy on RSTB switched
+  while the finisher still closed the loop, so it cancelled nothing. Fix: RSTB rises as RSTF falls
+  (the one-shot drives RSTB as RSTF inverted) and the finisher is sized against the dummy.
+- The stb deck measured the reset state twice. Cause: `alter ... $&vdd` (a .param is no control
+  variable), then v(vdd) read from an AC plot (0 V), left the PMOS half on. Fix: the level from the
+  operating point's plot.
+- The noise deck gave 20 000 e-. Cause: onoise_total is already in V rms and was rooted again.
+  Fix: used as it is, with sqrnoise unset.
+- The noise and stb decks lost their operating point with the comparators and the 10 GOhm path; the
+  transient fallback left VREF at 0.64 V, which the DR7 check caught. Fix: rshunt = 1e16 Ohm in those
+  two decks (0.1 fA at 1 V).
+- The ota bench's matrix was singular: the node between C2 and the detector had no DC path. Fix:
+  1 TOhm to ground in the bench.
+
+## Comparator, one-shot and bias
+- The comparator's slow-ramp delay was 86 ns (about 290 ns in a first version). Cause: the second
+  stage's Miller capacitance put a 2.85 MHz pole on its output, then the first inverter's gate
+  loaded it. Fix: a cascoded second stage, its PMOS mirror at L 0.5 um, a minimum first inverter:
+  50 to 70 ns over the corners (bench comp).
+- The trip shift rose to 8.15 mV once the cascode came in (9:8 fingers). Fix: 10:9, 7.05 to 8.25 mV.
+- RSTF fell 118 ns before RST was down. Cause: RST's sense inverter tripped near 2.2 V (weak NMOS,
+  strong PMOS). Fix: strong NMOS, weak PMOS, trip near 0.6 V.
+- RST fell in 218 ns and T_r was 390 ns. Cause: RST's gate loads were underestimated by about 2x.
+  Fix: 1 uA fall current and C_H cut from 30 to 24 um2.
+- RSTF's lag was 32 ns with a 6.3 fF capacitor and 8 ns with none. Fix: 3.6 fF, 21 ns.
+
+## Injector, level shifters and sequencer
+- The injector's cross-coupled NOR phase generator had no DC operating point; the transient start
+  left VREF's 10 nF at 0.65 V and a packet read 5 fC. Fix: a feed-forward non-overlap with no loop.
+- Gate delays of tens of ps let the bottom plate's step kick while s2 was opening (0.5 % error by
+  sign). Fix: a delay line of 8 um-long inverters, gaps of tens of ns.
+- With about 0.1 ns switch-gate edges, the channel charge's share on the top plate followed driver
+  mismatch (mismatch runs reached 103.49 mV against 103.5). Fix: starved final drivers (3 ns edges),
+  the starver on the output side (on the rail side it shared charge with the gate; a 4 um-long
+  final inverter coupled its input edge onto the gate): 100.94 to 103.15 mV over 10 seeds.
+- The up-shifter's PMOS at L 2 um carried 22 uA at sf, 0 C, 3.6 V (8 uA estimated from the table at
+  2 V), only 2.7:1 against the pull-down. Fix: L 4 um, 11 uA, over 5:1.
+- A charge meter's 1e18 Ohm shunt drove the operating point to NaN (fix: 1e12 Ohm); integ() of a
+  source current read about 1 % low (fix: a CCCS into a 1 pF bench capacitor).
+
+## The channel
+- The core railed after power-up, V_amp at 0.34 V and SUM at -0.43 V. Cause: the references (1 kOhm
+  and 10 nF, 10 us) were ramped with the 1 to 2 us supply ramp and sat near 0.2 V for tens of us.
+  Fix: the references are present from the start (a DAC supplied apart), only VDD, DVDD and I_REF ramp.
+- VREF started at 0.69 V. Cause: the channel's operating point at t = 0 fails (latches, no DC path
+  on SUM) and ngspice's transient fallback stopped before the 10 nF had charged. Fix: a real start-up:
+  every transient from uic, all nodes at 0 V with VDD, the reference capacitors at their levels.
+- 'Timestep too small' at node vref, 1.08 us into every channel run. Cause: the 10 nF reference
+  capacitor's charge swamps the default charge and current tolerances. Fix: abstol 1e-13 A and chgtol
+  1e-16 C (with gmin 1e-15 S, which also keeps the simulator's own leakage off SUM) for every bench.
+- q1n read 0.3 fC. Cause: its measures counted the pulses that the power-up fires. Fix: pulses are
+  counted from the input's step on.
+- The pedestal bench's fall counts mixed resets: the power-on reset's release crosses VDD/2 but not
+  90 % of VDD. Fix: each measure counts from its own firing time.
+- The sequencer never started in ngspice. Cause: the clock's first edge at t = 0 stalls the d_cosim
+  co-simulator. Fix: the first edge at 25 ns. A d_cosim simulation can't be rerun after `reset`
+  either, so the testmode deck runs both tests in one transient.
