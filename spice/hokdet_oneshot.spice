@@ -44,7 +44,7 @@ xpls PL2 VN VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1    $ stack sink, quarter unit 
 xple E PL2 VSS VSS sg13_hv_nmos w=1u l=4u ng=1       $ sense, 0.25 uA/um at trip: V_GS about 0.72 V; W 1u moves V_DET 30 mV down from 0.5u
 xplp E IT VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1      $ E pull-up, quarter unit of xmpd: 0.25 uA
 * -- (3) ramp sense: C_S's displacement current C_S x dVDD/dt, mirrored 1:1, against about 97 nA from I_REF
-xcs S VDD S VSS sg13_hv_nmos w=10u l=10u ng=1        $ C_S, NMOS in inversion (VDD - S > 1.3 V): about 4.3 fF/um2 x 100 um2 = 0.43 pF; a 10 us ramp to 3.0-3.6 V gives 130-155 nA
+xcs VDD S VDD VDD sg13_hv_pmos w=10u l=10u ng=1      $ C_S, PMOS in inversion (V_SG = VDD - S > 1.3 V), gate on S: about 0.43 pF for 100 um2; a 10 us ramp to 3.0-3.6 V gives 130-155 nA. Gate, not channel, on S: with the channel on S the operating point failed at tt (gmin 1e-15)
 xsd S S VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1        $ diode: takes the displacement current and holds S near V_T, so S falls back within a few 100 ns of the ramp's end
 xsm H S VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1        $ 1:1 mirror of it into H
 xsp1 H1 IT VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1     $ three quarter units of xmpd in series: about 97 nA (simulated, I_REF 1 uA), so ramps above about 0.22 V/us hold

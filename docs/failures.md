@@ -62,3 +62,25 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
 - The sequencer never started in ngspice. Cause: the clock's first edge at t = 0 stalls the d_cosim
   co-simulator. Fix: the first edge at 25 ns. A d_cosim simulation can't be rerun after `reset`
   either, so the testmode deck runs both tests in one transient.
+- The pedestal was +2.6 / +4.1 mV at tt (3.0 / 3.6 V) with the real one-shot. Cause: the finisher
+  was tuned on 2 ns bench edges; with the one-shot's sub-ns RSTF edge about 0.88 of its charge lands
+  on SUM. A width of 0.575 um centred it on the bench's first reference (RST's 90 % point), which
+  itself held about 0.85 mV of the main gate's own transient; on the settled reference (10 ns before
+  RST begins to fall) it read -1.2 to -2.7 mV. Fix: the settled reference, and the finisher at
+  0.64/0.45: 0.18 to 0.83 mV over four corners and both supplies.
+- The power-on reset released RST at VDD 2.1 V, and after the startup bench V_amp sat 125 mV off
+  VREF. Cause: VDD couples into SUM at about 22 fF per volt through the OTA's input pair (its tail
+  and folding nodes follow VDD), so charge kept landing after the release; holding RST up to 2.7 V
+  alone still left 125 mV. Fix: the power-on reset also holds RST while VDD still rises faster than
+  about 0.22 V/us (a PMOS capacitor's ramp current against a share of I_REF), besides a VDD level of
+  about 2.6 V and the bias current. The coupling itself stays: a supply ramp slower than about
+  0.2 V/us shows on V_amp at about 0.22 mV per mV of VDD until the first pulse.
+- The ramp sense first used an NMOS capacitor with its channel on the sense node, and the operating
+  point at tt did not converge; a PMOS capacitor with its gate on the sense node did. A first
+  threshold of about 0.5 V/us did not hold on the startup bench's 0.33 V/us ramp; 0.22 V/us does.
+- The tr bench's first CUP pulse (2 us) came while the longer power-on reset still held RST.
+  Fix: the bench's pulses 1 us later.
+- testmode took about 8 minutes for 4 packets a sign. Causes: ngspice cuts trtol to 1 for the whole
+  circuit wherever an XSPICE device is present, and every reset and packet costs thousands of time
+  points at reltol 1e-4. Fix: xtrtol 20 (same counts, 185 s for the same run); looser reltol (1e-3)
+  made the count wrong and was not taken.
