@@ -1,5 +1,5 @@
 * seq_cosim.inc: the self-test sequencer (rtl/hokdet_seq.sv) in a channel deck, by d_cosim with Icarus.
-* Build first: rtl/build.sh (build/rtl/hokdet_seq.vvp, N = 64; build/rtl/hokdet_seq_n4.vvp, N = 4, pass band [2, 2]).
+* Build first: make rtl (build/rtl/hokdet_seq.vvp, N packets, 64 by default).
 * The including deck defines the model seq_dut, the compiled sequencer (ngspice substitutes no
 * parameter inside the path, and a second .model of one name is silently ignored), e.g.
 *   .model seq_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hokdet_seq.vvp"]

@@ -4,7 +4,9 @@
 - tables/delay_oneshot.csv: the one-shot's reset width T_r (RST high, at VDD/2) against the timing
   current I_OS and the MOS capacitor C_H. I_OS is mirrored 1:1 from I_REF, so I_REF is swept; C_H is
   the gate area of the one-shot's device xmch (W swept at its drawn L, in a copy of the netlist).
-  The one-shot runs from hokdet_bias with its channel loads (bench/inc/oneshot_loads.inc).
+  The one-shot runs from hokdet_bias with its channel loads (bench/inc/oneshot_loads.inc), fired at
+  6 us, after its power-on reset has released at every I_REF swept.
+The solver options are the sign-off configuration's ([spice] options in signoff/hokdet.toml).
 - tables/delay_comp.csv: the comparator's delay T_d against the slope of its input ramp, from the
   ramp's crossing of the static trip point (from a DC sweep) to OUT at VDD/2, loaded by the one-shot's
   input gate, as in the comp bench.
@@ -16,16 +18,18 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
+OPTIONS = tomllib.loads((ROOT / "signoff/hokdet.toml").read_text())["spice"]["options"]
 HEADER = f"""
 .lib {PDK}/models/cornerMOShv.lib mos_tt
 .lib {PDK}/models/cornerCAP.lib cap_typ
 .param vdd=3.3
 .temp 27
-.option method=gear reltol=1e-4
+.option {OPTIONS}
 """
 IREF_UA = (0.5, 0.75, 1.0, 1.5, 2.0)
 CH_W_UM = (3.0, 4.5, 6.0, 7.5, 9.0)
@@ -74,15 +78,15 @@ xdota IBOTA IBOTA VDD VDD sg13_hv_pmos w=4u l=2u ng=2
 xdcup IBCUP IBCUP VDD VDD sg13_hv_pmos w=2u l=2u ng=1
 xdcdn IBCDN IBCDN VDD VDD sg13_hv_pmos w=2u l=2u ng=1
 xos VDD 0 CUP CDN IT RST RSTB RSTF UP DN hokdet_oneshot
-vcup CUPS 0 pwl(0 0 3u 0 3.001u {{vdd}} 3.041u {{vdd}} 3.042u 0)
+vcup CUPS 0 pwl(0 0 6u 0 6.001u {{vdd}} 6.041u {{vdd}} 6.042u 0)
 rcup CUPS CUP 1k
 vcdn CDNS 0 0
 rcdn CDNS CDN 1k
 {loads}
 .control
-tran 1n 5u
-meas tran t_up when v(RST)=1.65 rise=1 td=2.9u
-meas tran t_dn when v(RST)=1.65 fall=1 td=2.9u
+tran 1n 8u
+meas tran t_up when v(RST)=1.65 rise=1 td=5.9u
+meas tran t_dn when v(RST)=1.65 fall=1 td=5.9u
 let t_r_ns = (t_dn - t_up)*1e9
 print t_r_ns
 .endc

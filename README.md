@@ -31,16 +31,35 @@ RESULTS_TABLE
 
 ## Use
 
-    make sim                  # the whole channel on transistors at tt, 27 C (q1n, i50, testmode)
+    make sim                  # the whole channel on transistors at tt, 27 C: benches q1n, i50, testmode
     make sim CORNER=ss TEMP=70
-    make testmode N=64        # the self-test bench, sequencer co-simulated
-    make tables               # gm/ID and delay tables that the sizes cite (tables/*.csv)
-    make test                 # what CI runs: the project's tests and `signoff run signoff/hokdet.toml`
+    make testmode N=64        # the self-test bench, sequencer co-simulated (N packets of each sign)
+    make tables               # gm/ID and delay tables that the sizes cite (tables/*.csv, generated)
+    make test                 # what CI runs: the make checks and `signoff run signoff/hokdet.toml`
 
-`make test` needs `signoff`, the sign-off command installed on the project's machines (with ngspice,
-Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT). Its last line is the verdict: only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending, the project's one list of what is not met yet, which CI prints.
+CORNER is a process (tt, ss, ff) taken at TEMP on the configuration's corner of that process nearest
+in temperature, or a corner by name (tt, ss_cold, ss_hot, ff_hot); anything else stops make with the
+list. `make test` needs `signoff`, the sign-off command installed on the project's machines (with
+ngspice 45, Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT). Its last line is the verdict:
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending, the project's one list of what is not met or not built yet, which CI prints first.
+
+## What the figures rest on
+
+- Every block is the kit's sg13_hv_nmos and sg13_hv_pmos, cap_cmim and, for estimated wire loads on
+  SUM, AMP, FB, the comparator inputs and the one-shot's outputs, the kit's cparasitic. The kit's
+  MOS subcircuits compute junction areas and perimeters from w when none are given (its model file
+  sets as, ad, ps and pd from w, z1 and z2); an off 1 um NMOS drain at 1 V shows 1.0 fA at 27 C and
+  3.0 fA at 70 C of junction leakage in this kit's models (a check run while writing the leak bench).
+- Channel benches start from a real power-up: every node at 0 V with VDD, the references (1 kOhm
+  and 10 nF, a DAC output) already at their levels, VDD, DVDD and I_REF ramping. Inputs have real
+  source impedances and edges; each block drives its real next stage.
+- Noise is an estimate from .noise plus the reset's kTC (ngspice has no periodic noise analysis and
+  its devices are silent in transient).
+- Solver settings for every bench are in signoff/hokdet.toml with their reasons.
+- A whole `signoff run` takes about an hour on 8 cores: the self-test bench (128 packets, 64 resets
+  on the whole channel with the co-simulated sequencer) costs about half an hour of one core a run,
+  at four corners and ten mismatch samples.
 
 ## Layout of the repository
 

@@ -84,3 +84,6 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   circuit wherever an XSPICE device is present, and every reset and packet costs thousands of time
   points at reltol 1e-4. Fix: xtrtol 20 (same counts, 185 s for the same run); looser reltol (1e-3)
   made the count wrong and was not taken.
+- The one-shot's delay table stopped at I_REF 0.5 uA with 'timestep too small' at node iref. Cause:
+  the generator ran without the project's solver options. Fix: it reads them from the sign-off
+  configuration.

@@ -29,15 +29,21 @@ Each consumer holds its IB pin with a diode-connected sg13_hv_pmos to VDD and mi
 - Comparators: comp_up INP = AMP, INN = VH; comp_dn INP = VL, INN = AMP. OUT is 0/VDD logic, high
   when INP > INN - delta, delta = 7 mV (the designed inward trip shift). OUT drives CUP or CDN.
 - hokdet_oneshot: CUP, CDN in (0/VDD). RST high closes the reset NMOS gate (0/VDD, slow falling
-  edge >= 50 ns); RSTB its complement for the PMOS half; RSTF high closes the finisher and falls
-  about 20 ns after RST has fallen. UP (or DN) is a 0/VDD pulse of width T_r for a reset fired by
-  CUP (or CDN). Power-on reset inside.
+  edge >= 50 ns); RSTF high closes the finisher and falls about 20 ns after RST has fallen; RSTB is
+  the complement of RSTF, with fast edges: it turns the PMOS half and the SUM dummy the other way as
+  the finisher opens. UP (or DN) is a 0/VDD pulse of width T_r for a reset fired by CUP (or CDN).
+  Power-on reset inside: RST held until the bias current flows, VDD is above about 2.6 V and no
+  longer rising.
 - hokdet_injector: STB, POL in (0/VDD, from hokdet_lsup). One packet each rising edge of STB:
   about 10 fC into SUM; POL = 1 draws charge out of SUM (V_amp rises, fires UP), POL = 0 puts it in.
 - hokdet_lsup: A (0/DVDD) to Y (0/VDD), non-inverting. hokdet_lsdn: A (0/VDD) to Y (0/DVDD).
 
 ## Sign
 I_in is conventional current into SUM. Electrons (I_in < 0) make V_amp rise and fire UP.
+
+## Supply coupling
+VDD couples into SUM at about 22 fF per volt through the OTA's input pair (measured while designing
+the power-on reset): a supply step of 1 mV moves V_amp by about 0.22 mV until the next reset.
 
 ## Wire loads
 Estimated wire loads are the kit's cparasitic device on SUM, AMP, FB and the comparator inputs,
