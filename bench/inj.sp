@@ -19,8 +19,15 @@ vref_s vref_s 0 1.0
 rref vref_s vref 1k
 cref vref 0 10n
 * bias: 2 uA sunk from the OTA's IB, as hokdet_bias does
-iib ib 0 2u
-rib ib 0 1G
+* bias: hokdet_bias from I_REF (1 uA with 1 GOhm in parallel); its other outputs held by their
+* consumers' diode devices, as in the channel
+.include $ROOT/spice/hokdet_bias.spice
+iiref vdd iref 1u
+riref vdd iref 1G
+xbias vdd 0 iref ib ib_cup ib_cdn it hokdet_bias
+xd_cup ib_cup ib_cup vdd vdd sg13_hv_pmos w=2u l=2u ng=1
+xd_cdn ib_cdn ib_cdn vdd vdd sg13_hv_pmos w=2u l=2u ng=1
+xd_it it it vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 * reset open, through the one-shot's driver impedance (about 1 kOhm)
 vrst rst_s 0 0
 rrst rst_s rst 1k
@@ -47,6 +54,9 @@ vpol pol_s 0 pwl(0 {dvdd} 2.2u {dvdd} 2.201u 0 3.8u 0 3.801u {dvdd} 5.4u {dvdd} 
 rpol pol_s pol_lv 50
 xlsp pol_lv pol vdd dvdd 0 hokdet_lsup
 .control
+* The operating point (the core held only by the 100 GOhm DC path) failed in one mismatch sample;
+* 1e16 Ohm from every node to ground (0.1 fA at 1 V, as in the stb and noise decks) makes it converge.
+option rshunt=1e16
 save v(amp) v(qm) v(stb) v(pol)
 tran 1n 7.2u
 meas tran a1 find v(amp) at=0.98u
