@@ -20,11 +20,13 @@ cvh vh 0 10n
 vvl_s vl_s 0 0.8
 rvl vl_s vl 1k
 cvl vl 0 10n
-* bias: 2 uA sunk from the OTA's IB, 1 uA from each comparator's, as hokdet_bias would; 1 GOhm across
-iib ib 0 2u
-rib ib 0 1G
-iibu ibu 0 1u
-iibd ibd 0 1u
+* bias: hokdet_bias from I_REF (1 uA pushed from VDD, 1 GOhm in parallel), as in the channel; its
+* one-shot output IT held by the one-shot's diode device
+.include $ROOT/spice/hokdet_bias.spice
+iiref vdd iref 1u
+riref vdd iref 1G
+xbias vdd 0 iref ib ibu ibd it hokdet_bias
+xd_it it it vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 * reset lines: DC levels through the one-shot's driver impedance (about 1 kOhm); reset closed first
 vrst rst_s 0 {vdd}
 rrst rst_s rst 1k

@@ -87,6 +87,11 @@ Notes on the table (written by hand, not generated):
   failed its operating point. `signoff sim signoff/hokdet.toml inj --corner tt,ss_cold,ss_hot,ff_hot`
   (23 December) then gave inj_step 101.83 to 102.50 mV over the corners, and 101.35 to 103.65 mV over
   ten samples at each corner: ff_hot sample 1 (103.65 mV) misses 103.5, as signoff/pending says.
+- noise, pm_reset, pm_integrate, ota_*: after the run above, the stb, noise and ota benches also took
+  their bias from hokdet_bias (they had ideal current sinks). `signoff sim signoff/hokdet.toml stb
+  noise ota --corner tt,ss_cold,ss_hot,ff_hot` (23 December) then gave noise 807 to 906 e- (the
+  bias mirror's noise now reaches the OTA), pm_reset 64.9 to 66.2 deg, pm_integrate 78.3 to 80.3 deg,
+  OTA gain 86.5 to 89.6 dB, offset 0.014 to 0.043 mV, current 37.9 to 38.1 uA: all met.
 
 ## Use
 

@@ -87,3 +87,8 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
 - The one-shot's delay table stopped at I_REF 0.5 uA with 'timestep too small' at node iref. Cause:
   the generator ran without the project's solver options. Fix: it reads them from the sign-off
   configuration.
+- The stb, noise, ota and inj benches biased the blocks from ideal current sinks in place of
+  hokdet_bias. Fix: each instantiates hokdet_bias from the bench's I_REF; noise rose from 747-835 e-
+  to 807-906 e- with the bias mirror's own noise.
+- One inj mismatch sample lost its operating point (the core held only by the 100 GOhm DC path). Fix:
+  1e16 Ohm shunts in that deck, as in the stb and noise decks.
