@@ -81,7 +81,9 @@ From `signoff run signoff/hokdet.toml, 22 December 2026 from 23:55, 39 minutes o
 Notes on the table (written by hand, not generated):
 - testmode, testmode_mc: not measured in CI. A run (64 packets of each sign, 64 resets, the
   sequencer co-simulated) takes over half an hour of one core, past the bench's 10-minute limit.
-  TESTMODE_NOTE
+  At tt, ngspice on the tt deck that `signoff sim signoff/hokdet.toml testmode --corner tt` wrote on 22 December at 23:55, run outside signoff's time limit (38 minutes of one core): 32 pulses in each test (64 packets with POL = 1 and
+  with POL = 0), equal to the UP and DN pulses counted on the analog side, the sequencer's pass flag
+  set in both: pulses = 32 (28 to 36). No other corner or sample was run to its end.
 - inj_step, inj_step_mc: after the run above, the inj bench's bias came from hokdet_bias (it had an
   ideal 2 uA sink) and its operating point got the stb deck's 1e16 Ohm shunts, after one sample had
   failed its operating point. `signoff sim signoff/hokdet.toml inj --corner tt,ss_cold,ss_hot,ff_hot`

@@ -9,7 +9,7 @@ stands in signoff/pending.
 | finding | what it guards | test or run | latest result |
 |---|---|---|---|
 | DR1 one-shot locks up after power-up or overload | power-on reset; level-armed re-fire | rows startup (bench startup: SUM from 0 V, latches started each way), overload_recovery (bench overload: +-20 uA for 5 us, then +-1 nA), refire (bench tr: CUP held 1.6 us) | met at all four corners in the full run of 22 December (signoff run, schematic): startup 0.59 to 0.87 us (limit 20), with the power-on reset holding RST until VDD is up and no longer rising; overload_recovery 2 pulses at each corner (at least 2); refire 5 to 6 fires |
-| DR2 self-test sits on its threshold | comparators' designed inward shift, test at 0.2 V | rows testmode, testmode_mc (bench testmode); comp_shift (bench comp) | comp_shift 7.05 to 8.25 mV at the four corners (full run of 22 December (signoff run, schematic)); testmode and testmode_mc not measured in CI (a run exceeds the bench's 10-minute limit), pending; outside CI see the README's testmode note |
+| DR2 self-test sits on its threshold | comparators' designed inward shift, test at 0.2 V | rows testmode, testmode_mc (bench testmode); comp_shift (bench comp) | comp_shift 7.05 to 8.25 mV at the four corners (full run of 22 December (signoff run, schematic)); testmode and testmode_mc not measured in CI (a run exceeds the bench's 10-minute limit), pending; outside CI, ngspice on the tt deck that signoff sim signoff/hokdet.toml testmode --corner tt wrote on 22 December at 23:55, run outside signoff's time limit (38 minutes of one core): 32 pulses in each test, equal to the analog count |
 | DR3 reset gate's charge injection | slow RST fall, finisher, PMOS half in an n-well at VREF, SUM dummy | rows pedestal (bench pedestal at VDD 3.0 and 3.6 V, every corner), rst_fall and rstf_lag (bench tr), q_per_pulse | pedestal 0.12 to 0.84 mV over four corners at 3.0 and 3.6 V, against the settled reset level; rst_fall 91 to 105 ns; rstf_lag 14 to 29 ns; q_per_pulse 17.72 to 21.73 fC (full run of 22 December (signoff run, schematic)). Margin under mismatch is about one sigma at the worst corners (six seeds on an earlier sizing) |
 | DR4 one-sided charge budget | signed charge budget per corner and sign; T_d at both ramps | rows q_per_pulse at four corners (bench q1n), comp_delay_fast and comp_delay_slow (bench comp); the model bench that prints each term is not built yet | q_per_pulse 17.72 fC (ff_hot) to 21.73 fC (ss_cold), 19.62 fC at tt, under mismatch 18.95 to 21.11 fC; comp_delay_fast 21.0 to 23.5 ns, comp_delay_slow 53.5 to 70.3 ns (full run of 22 December (signoff run, schematic)); the model bench is not built (pending) |
 | DR5 reset_settle not measurable as written | settling taken per reset, before RST falls; R_on <= 10 kOhm; OTA offset <= 0.3 mV | row reset_settle (bench i50, as defined, worst over resets and signs); ota_offset (bench ota) | reset_settle 17.8 to 23.0 ns over four corners (limit 300); ota_offset 0.014 to 0.043 mV (full run of 22 December (signoff run, schematic)); R_on of the main gate 5.8 kOhm (ss, 0 C) and 8.1 kOhm (ss, 70 C) from the core's own DC runs |
