@@ -123,9 +123,10 @@ signoff/pending, the project's one list of what is not met or not built yet, whi
 - Noise is an estimate from .noise plus the reset's kTC (ngspice has no periodic noise analysis and
   its devices are silent in transient).
 - Solver settings for every bench are in signoff/hokdet.toml with their reasons.
-- A whole `signoff run` takes about an hour on 8 cores: the self-test bench (128 packets, 64 resets
-  on the whole channel with the co-simulated sequencer) costs about half an hour of one core a run,
-  at four corners and ten mismatch samples.
+- A whole `signoff run` took 39 minutes on 8 cores (22 December). The self-test bench (128 packets
+  and 64 resets on the whole channel, the sequencer co-simulated) costs over half an hour of one core
+  a run, so its fourteen runs (four corners, ten samples) stop at the bench's 10-minute limit in CI and
+  its rows stand in signoff/pending (see the notes under the results).
 
 ## Layout of the repository
 
