@@ -8,7 +8,7 @@ ls: level-shifter delays, hokdet_lsup and hokdet_lsdn at the corner's DVDD and V
 .include $ROOT/spice/hokdet_lsup.spice
 .include $ROOT/spice/hokdet_lsdn.spice
 .include $ROOT/spice/hokdet_injector.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 * VREF as the bench DAC output: 1 kOhm with 10 nF

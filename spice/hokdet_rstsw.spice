@@ -20,8 +20,9 @@
 *   its level 300 ns after RSTF has fallen, on resets fired after the power-up has settled. A first
 *   sizing (0.575/0.45) was centred on an earlier reference, RST's 90 % point, where the main gate's
 *   falling edge had already moved V_amp by about 0.85 mV; on the settled reference it read -1.2 to
-*   -2.7 mV. With 0.64/0.45 the bench gives (worst of two resets, magnitude, mV): tt 0.47 (3.0 V),
-*   0.80 (3.6 V); ss_cold 0.18, 0.83; ss_hot 0.45, 0.47; ff_hot 0.78, 0.67. Mismatch at the earlier
+*   -2.7 mV. With 0.64/0.45 the bench gives (worst of two resets, magnitude, mV; the full sign-off
+*   run of 22 December): tt 0.38 (3.0 V), 0.80 (3.6 V); ss_cold 0.12, 0.84; ss_hot 0.45, 0.47;
+*   ff_hot 0.77, 0.68. Mismatch at the earlier
 *   sizing moved it by about 0.14 mV (sigma, six seeds at tt, 3.6 V), so the worst corners keep
 *   little more than one sigma. A supply slope of 0.1 to 0.5 mV per 0.6 V is left: every NMOS knob
 *   (finisher W or L, dummy L) scales about 1.5x from 3.0 to 3.6 V, as the slope does.
