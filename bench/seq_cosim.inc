@@ -4,7 +4,7 @@
 * parameter inside the path, and a second .model of one name is silently ignored), e.g.
 *   .model seq_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hokdet_seq.vvp"]
 * and has a node dvdd (the 1.2 V logic supply), and drives, 0/DVDD:
-*   CLK (10 MHz from the bench through 50 Ohm, 1 ns edges), RSTN, START, POL_IN;
+*   CLK_EN (the clock's enable, high from 20 ns), RSTN, START, POL_IN;
 *   UPDN_LV, from hokdet_lsdn (the channel's UPDN_LV port).
 * It gets STB_LV and POL_LV from the kit's sg13g2_buf_2 on dvdd (transistor netlists: the
 * sequencer's output drivers; the channel's STB_LV and POL_LV ports), and, for printing,
@@ -20,8 +20,16 @@
 xseq_ib seq_updn_b UPDN_LV dvdd 0 sg13g2_buf_1
 
 * analog to digital: thresholds at half of DVDD, no hysteresis band
-aseq_in [CLK RSTN START POL_IN seq_updn_b] [seq_d_clk seq_d_rstn seq_d_start seq_d_pol seq_d_updn] seq_adc
+aseq_in [CLK_EN RSTN START POL_IN seq_updn_b] [seq_d_clken seq_d_rstn seq_d_start seq_d_pol seq_d_updn] seq_adc
 .model seq_adc adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=10p fall_delay=10p
+
+* The sequencer's 10 MHz clock, made in the event domain: a NAND gate whose output returns to its
+* own input toggles every 50 ns once its enable is high. The clock reaches nothing but the
+* co-simulated RTL, which has no analog input, so it needs no analog waveform; an analog pulse
+* source put four breakpoints a cycle into the whole channel's transient (about a fifth of its
+* time points, each restarting the step at order 1: design failures, the self-test bench's time).
+aseq_clk [seq_d_clken seq_d_clk] seq_d_clk seq_clk
+.model seq_clk d_nand rise_delay=50n fall_delay=50n input_load=0
 
 * the sequencer: one input vector (clk rst_n start pol updn), one output vector
 * (stb pol_o busy done pass count[7:0], MSB first), in the module's port order

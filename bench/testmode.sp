@@ -2,8 +2,8 @@ testmode: the self-test, N packets of each sign through the injector, sequencer 
 * Rows: testmode, testmode_mc (pulses).
 * The whole channel with no input current; the sequencer (rtl/hokdet_seq.sv, compiled by Icarus)
 * runs in ngspice by d_cosim and drives STB_LV and POL_LV through the kit's stdcell buffers on DVDD
-* (bench/seq_cosim.inc); UP|DN returns through hokdet_lsdn and a stdcell buffer. Clock 10 MHz, 0/DVDD,
-* through 50 Ohm with 1 ns edges, its first edge at 25 ns (an edge at t = 0 stalls the co-simulator).
+* (bench/seq_cosim.inc); UP|DN returns through hokdet_lsdn and a stdcell buffer. Clock 10 MHz, made in
+* the event domain (it reaches only the co-simulated RTL), its first edge at about 70 ns.
 * Thresholds are VH and VL at VREF +- 0.2 V. One transient holds both tests, since a co-simulation
 * can't be restarted within a run: after the supply ramp the sequencer leaves reset at 3 us; test 1
 * starts at 5 us with POL = 1 (packets draw charge out of SUM: UP pulses); after its N packets (one
@@ -23,8 +23,9 @@ testmode: the self-test, N packets of each sign through the injector, sequencer 
 .csparam t_stop={t_start1+2*t_test+1.5u}
 .csparam half={npk/2}
 iin 0 sum 0
-vclk clk_s 0 pulse(0 {dvdd} 25n 1n 1n 49n 100n)
-rclk clk_s clk 50
+* the clock's enable (bench/seq_cosim.inc makes the 10 MHz clock in the event domain from it)
+vclken clk_en_s 0 pwl(0 0 20n 0 21n {dvdd})
+rclken clk_en_s clk_en 50
 vrstn rstn_s 0 pwl(0 0 3u 0 3.001u {dvdd})
 rrstn rstn_s rstn 50
 vstart start_s 0 pwl(0 0 {t_start1} 0 {t_start1+1n} {dvdd} {t_start1+200n} {dvdd} {t_start1+201n} 0
