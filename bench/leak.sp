@@ -6,6 +6,10 @@ leak: total leakage into SUM of the channel's devices, injector included (second
 * held at their idle levels by bench sources (the one-shot and shifters idle). i_leak_fa is the
 * largest magnitude over the sweep. gmin_fa is the part of it that the simulator's gmin (as the
 * configuration sets it for every bench) makes: the difference against a run with gmin at 1e-18 S.
+* i_gross_fa: the two blocks on SUM (the core, the injector) each have their own bench source, and
+* the gross leakage is the sum of their magnitudes, the largest over the sweep, so that a current of
+* one sign cannot hide another of the other sign (review R7). Within the core, its own devices'
+* currents are netted at its SUM pin.
 .include $ROOT/spice/hokdet_core.spice
 .include $ROOT/spice/hokdet_injector.spice
 .include $ROOT/spice/hokdet_comp.spice
@@ -17,6 +21,8 @@ vvl vl 0 0.8
 iiref vdd iref 1u
 riref vdd iref 1G
 vsum vref sum 0
+vsum_core sum sum_core 0
+vsum_inj sum sum_inj 0
 vamp amp 0 1.0
 vrst rst 0 0
 vrstb rstb 0 {vdd}
@@ -24,16 +30,21 @@ vrstf rstf 0 0
 vstb stb 0 0
 vpol pol 0 0
 xbias vdd 0 iref ib_ota ib_cup ib_cdn it hokdet_bias
-xcore vdd 0 vref sum amp amp rst rstb rstf ib_ota hokdet_core
+xcore vdd 0 vref sum_core amp amp rst rstb rstf ib_ota hokdet_core
 xcup vdd 0 amp vh cup ib_cup hokdet_comp
 xcdn vdd 0 vl amp cdn ib_cdn hokdet_comp
 * the one-shot's timing input, idle: IT is sunk by the bias; hold it as the one-shot's diode would
 xit_load it it vdd vdd sg13_hv_pmos w=1u l=2u
-xinj vdd 0 vref sum stb pol hokdet_injector
+xinj vdd 0 vref sum_inj stb pol hokdet_injector
 .control
 dc vamp 0.8 1.2 0.05
 let i_fa = 1e15*abs(i(vsum))
 let i_leak_fa = vecmax(i_fa)
+let i_gross = 1e15*(abs(i(vsum_core)) + abs(i(vsum_inj)))
+let i_gross_fa = vecmax(i_gross)
+let i_core_fa = vecmax(1e15*abs(i(vsum_core)))
+let i_inj_fa = vecmax(1e15*abs(i(vsum_inj)))
+print i_core_fa i_inj_fa i_gross_fa
 let i_mid_a = i(vsum)[4]
 set i_mid_text = "$&i_mid_a"
 print i_leak_fa

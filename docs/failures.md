@@ -92,3 +92,34 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   to 807-906 e- with the bias mirror's own noise.
 - One inj mismatch sample lost its operating point (the core held only by the 100 GOhm DC path). Fix:
   1e16 Ohm shunts in that deck, as in the stb and noise decks.
+
+## Corners, mismatch and the self-test in CI (second landing)
+- The pedestal held only about one sigma of margin under mismatch: ten samples at tt, 3.6 V reached
+  1.026 mV against 1 mV (`signoff sim ... pedestal --corner tt --samples 10`, 23 December). Cause:
+  its supply slope. Taken apart at tt (the PMOS half removed): the PMOS half gave -3.6 mV at 3.0 V
+  and -3.85 mV at 3.6 V, nearly constant, since its V_SG is VREF and not VDD, while the finisher and
+  the NMOS dummy scale with VDD in nearly the same ratio (value over slope 1.7 V and 1.9 V), so no
+  choice of their two widths cancels a constant and a slope together (a two-width fit asked for a
+  negative finisher). Fix: a PMOS dummy, the PMOS half's own device on the complementary edge
+  (RSTF), and the two NMOS widths refitted (finisher 0.575 um, NMOS dummy 0.375/0.5 um). The signed
+  pedestal went from -0.77 .. +0.84 mV to about -0.41 .. +0.47 mV over the four corners and both
+  supply ends; the PMOS dummy alone, without the refit, gave +5.0 / +6.7 mV at tt.
+- The self-test bench could not be brought to 8 minutes a run. Three recorded attempts, each on the
+  4-packet deck at tt (the bench's deck with npk = 4, run by ngspice directly, one thread):
+  1. The clock made in the event domain (a NAND gate with its output on its input and 50 ns delays)
+     in place of a 50 Ohm, 1 ns-edge analog pulse that fed only the co-simulated RTL: 77 s against
+     94 s (13 497 accepted time points against 17 814). Taken. At 64 packets a sign, tt, through
+     signoff: 24 minutes wall, 21.7 minutes of CPU (23 December).
+  2. Default solver tolerances (reltol 1e-3, abstol 1e-12, chgtol 1e-14), and steps between them
+     (reltol 3e-4; trtol 50 and 100; the largest step held to 2 or 5 ns; a 1 Ohm series resistance
+     on the 10 nF references): each stopped with 'timestep too small' between 3 and 16 us, at node
+     vref, iref or with no node named. In the default-tolerance run the one-shot's UP latch flipped
+     within one 3.5 ns step with its set input low, at the first packet, and a reset fired that the
+     circuit never makes: with steps of nanoseconds the solver lands in the latch's other stable
+     state. Not taken.
+  3. The KLU solver in place of the default sparse one: 81 s against 77 s (the devices' evaluation,
+     78 of 93 s in the first run, dominates, not the matrix). Not taken. Gear of higher order
+     (maxord 3 and 4) gave the same time points. Not taken.
+  What remains is the devices' evaluation: about 1 ms a Newton iteration for the channel's PSP
+  devices, about 260 000 time points for 128 packets and 64 resets at reltol 1e-4. The bench's limit
+  is 30 minutes after these three attempts; the README says so.
