@@ -1,0 +1,24 @@
+#!/usr/bin/env python3
+"""PNG of a GDS drawn with the kit's layer colours: snap.py GDS PNG [x0 y0 x1 y1] [width_px]."""
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+width = int(sys.argv[7]) if len(sys.argv) > 7 else 1600
+if len(sys.argv) > 6:
+    import klayout.db as db
+    x0, y0, x1, y1 = map(float, sys.argv[3:7])
+    view.zoom_box(db.DBox(x0, y0, x1, y1))
+else:
+    view.zoom_fit()
+box = view.box()
+height = int(width * box.height() / box.width())
+view.save_image(png, width, height)
