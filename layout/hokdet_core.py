@@ -157,9 +157,11 @@ class Row:
     def r(self, layer, x0, y0, x1, y1):
         rect(layer, self.X(x0), self.Y(y0), self.X(x1), self.Y(y1))
 
-    def build(self, groups, bot, topt, sides, gap=0.6, group_gap=3.0):
+    def build(self, groups, bot, topt, sides, gap=0.6, group_gap=3.0, lean=()):
         """groups: list of dict(kind 'n'|'p', ring net, devs [(dev, [col nets], gate net)]).
-        bot / topt: track nets below / above. sides: net -> 'L' (to the spine), 'R' (right end), None."""
+        bot / topt: track nets below / above. sides: net -> 'L' (to the spine), 'R' (right end), None.
+        lean: nets (SUM) kept almost off Metal1: a via right at the column's end or on one gate
+        contact, then Metal2 to the track, which must be the innermost on its side."""
         ybot = {n: -1.0 - TRACK * i for i, n in enumerate(bot)}
         x = 0.0
         placed = []
@@ -191,6 +193,12 @@ class Row:
                 cx = dx + (c0 + c1) / 2
                 if net == grp["net"]:                    # straight down into the ring
                     self.r(M1, dx + c0, yb_in - 0.2, dx + c1, a[1])
+                elif net in lean:
+                    assert net == bot[0]
+                    self.r(M1, cx - 0.155, a[1], cx + 0.155, a[1] + 0.31)
+                    self.r(V1, cx - 0.095, a[1] + 0.06, cx + 0.095, a[1] + 0.25)
+                    self.r(M2, cx - 0.15, ybot[net], cx + 0.15, a[1] + 0.31)
+                    use(("b", net), cx)
                 else:
                     y = ybot[net]
                     self.r(M1, dx + c0, y, dx + c1, a[1])
@@ -201,6 +209,15 @@ class Row:
             gx0, gx1 = dx + dev["gates"][0][0], dx + dev["gates"][-1][1]
             t = a[3]
             self.r(POLY, gx0, t + 0.15, gx1, t + 0.55)
+            cx = (gx0 + gx1) / 2
+            if gate in lean:                             # one contact, a via on it, Metal2 up
+                assert gate == topt[0]
+                self.r(CONT, cx - 0.08, t + 0.27, cx + 0.08, t + 0.43)
+                self.r(M1, cx - 0.155, t + 0.195, cx + 0.155, t + 0.505)
+                self.r(V1, cx - 0.095, t + 0.255, cx + 0.095, t + 0.445)
+                self.r(M2, cx - 0.15, t + 0.2, cx + 0.15, ytop[gate])
+                use(("t", gate), cx)
+                continue
             k = max(1, int((gx1 - gx0 - 0.14) / 0.4))
             for i in range(k):
                 cx = (gx0 + gx1) / 2 + (i - (k - 1) / 2) * 0.4
@@ -284,13 +301,13 @@ L_SIDE = {n: "L" for n in SPINE_NETS}
 ROW_GAP = 2.5
 y = 0.0
 
-def place(devsets, bot, topt, sides=L_SIDE, flip=False, ox=0.0):
+def place(devsets, bot, topt, sides=L_SIDE, flip=False, ox=0.0, lean=()):
     """Place a row above the current y."""
     global y
     # height: tracks below reach -(1.0 + 0.65 n) - 0.55 - ring; rows are placed by their bottoms
     nb = len(bot)
     below = 1.0 + TRACK * (nb - 1) + 0.55 + RING_W + 0.8 if nb else 1.0 + RING_W + 0.8
-    r = Row(ox, y + below, flip).build(devsets, bot, topt, sides)
+    r = Row(ox, y + below, flip).build(devsets, bot, topt, sides, lean=lean)
     y = r.bbox[3] + ROW_GAP
     return r
 
@@ -326,8 +343,8 @@ pat = "ABBA" * 5
 devs = [(unit, ["TAIL", "TAIL", "TAIL"], "TAIL")]
 devs += [(unit, ["TAIL", "F1" if c == "A" else "F2", "TAIL"], "VREF" if c == "A" else "SUM") for c in pat]
 devs += [(unit, ["TAIL", "TAIL", "TAIL"], "TAIL")]
-r2 = place([{"kind": "n", "net": "TAIL", "devs": devs}], ["F1", "F2"], ["VREF", "SUM"],
-           sides={"F1": "L", "F2": "L", "VREF": "R", "SUM": "R"})
+r2 = place([{"kind": "n", "net": "TAIL", "devs": devs}], ["F1", "F2"], ["SUM", "VREF"],
+           sides={"F1": "L", "F2": "L", "VREF": "R", "SUM": "R"}, lean={"SUM"})
 
 # R1: PMOS mirrors in the VDD well. The IB unit (5/4) and its copies: MPB2 (2.5/4), MPB1 (5/4),
 # MPIB (5/4, the diode), MPT (40/4 in 8 fingers, tail); MPB3 (0.5/14); then the top mirror pairs side
@@ -359,20 +376,21 @@ for n in ("VDD", "VSS", "IB", "AMP"):
 
 
 # ---- reset gate: beside the input pair's right end, its SUM track level with the input pair's ----
-# Flipped row: gate tracks below the devices, S/D tracks above, A (SUM) on the outermost track and a
-# VREF track between A and B (FB) as a shield. The main NMOS, the finisher and the SUM dummy side
+# Flipped row: gate tracks below the devices, S/D tracks above: A (SUM) innermost, reached in Metal2
+# (Magic gives a device whose source is its drain, the SUM dummy, all of SUM's Metal1 as source
+# junction, so SUM keeps off Metal1), then a VREF track as a shield, then B (FB). The main NMOS, the finisher and the SUM dummy side
 # by side in one p+ ring (VSS); the PMOS half in its own well at VREF (n+ ring on VREF).
 y_sum = r2.ends["SUM"][1]
 y_vref = r2.ends["VREF"][1]
 rx = max(r.bbox[2] for r in (r1, r2, r3, r4, r5)) + 1.0
-rs = Row(rx, y_sum - 2.3, flip=True).build(
+rs = Row(rx, y_sum - 1.0, flip=True).build(
     [{"kind": "p", "net": "VSS", "devs": [
         (nmos(0.3, 0.5, 1), ["A", "A"], "RSTB"),      # XMD, SUM dummy
         (nmos(0.64, 0.45, 1), ["A", "B"], "RSTF"),    # XMF, finisher
         (nmos(1, 1, 1), ["A", "B"], "RST")]},         # XMN, main gate
      {"kind": "n", "net": "VREF", "devs": [
         (pmos(0.3, 0.4, 1), ["A", "B"], "RSTB")]}],   # XMP, PMOS half
-    ["B", "VREF", "A"], ["RST", "RSTF", "RSTB"], {"RST": "R", "RSTF": "R", "RSTB": "R"}, gap=1.0)
+    ["A", "VREF", "B"], ["RST", "RSTF", "RSTB"], {"RST": "R", "RSTF": "R", "RSTB": "R"}, gap=1.0, lean={"A"})
 assert abs(rs.Y(rs.ytrack[("b", "A")]) - y_sum) < 1e-6 and abs(rs.Y(rs.ytrack[("b", "VREF")]) - y_vref) < 1e-6
 y_b = rs.Y(rs.ytrack[("b", "B")])
 # the VREF shield track ties the PMOS half's well ring where it crosses its sides
@@ -397,7 +415,7 @@ cap = pcell("cmim", w="8.11u", l="8.11u")
 x_g = [rs.bbox[2] + 0.6 + 0.8 * i for i in range(3)]   # RST, RSTF, RSTB down to the bottom edge
 ax = x_g[-1] + 6.8
 ay = y_sum - (2 * 8.11 + 4.5 + 2.25)    # channel between rows 1 and 2 level with the SUM track
-x_s, x_fb, x_v = ax - 2.0, ax - 2.0, ax - 5.0
+x_s, x_fb, x_v = ax - 2.0, ax - 1.1, ax - 5.0
 for c in range(3):
     for r in range(3):
         top.add(gdstk.Reference(cap["cell"], (ax + c * P, ay + r * P)))
