@@ -333,7 +333,7 @@ r3 = place([{"kind": "p", "net": "VSS", "devs": [
     (nmos(2, 15, 1), ["VSS", "VBP2"], "VBN1"),
     (nmos(10, 1, 2), ["F1", "D1", "F1"], "VBN2"),
     (nmos(10, 1, 2), ["F2", "AMP", "F2"], "VBN2")]}],
-    ["F1", "F2", "D1", "AMP", "VBN1", "VBN2", "VBP2"], ["VBN2", "VBN1"])
+    ["D1", "F1", "VBN1", "VBN2", "VBP2", "F2", "AMP"], ["VBN2", "VBN1"])
 
 # R2: the input pair in its own well (bulk = TAIL): XM1 (A, gate VREF, drain F1) and XM2 (B, gate
 # SUM, drain F2), 200/2 in 20 fingers each: 10 units of 20/2 ng=2 each (drain in the middle),
@@ -359,7 +359,7 @@ r1 = place([{"kind": "n", "net": "VDD", "devs": [
     (pmos(4, 4, 1), ["VDD", "S7"], "D1"),
     (pmos(4, 4, 1), ["VDD", "S8"], "D1"),
     (pmos(10, 1, 2), ["S8", "AMP", "S8"], "VBP2")]}],
-    ["IB", "TAIL", "VBN1", "VBN2", "VBP2", "S7", "S8", "D1", "AMP"], ["IB", "VBP2", "D1"],
+    ["AMP", "S8", "VBN1", "VBN2", "IB", "TAIL", "VBP2", "S7", "D1"], ["IB", "VBP2", "D1"],
     sides={**L_SIDE, "S7": None, "S8": None})
 
 for r in (r5, r4, r3, r2, r1):
@@ -390,9 +390,18 @@ rs = Row(rx, y_sum - 1.0, flip=True).build(
         (nmos(1, 1, 1), ["A", "B"], "RST")]},         # XMN, main gate
      {"kind": "n", "net": "VREF", "devs": [
         (pmos(0.3, 0.4, 1), ["A", "B"], "RSTB")]}],   # XMP, PMOS half
-    ["A", "VREF", "B"], ["RST", "RSTF", "RSTB"], {"RST": "R", "RSTF": "R", "RSTB": "R"}, gap=1.0, lean={"A"})
+    ["A", "VREF", "B"], ["VSS", "RSTF", "s1", "RST", "s2", "RSTB"], {"RST": "R", "RSTF": "R", "RSTB": "R"}, gap=1.0,
+    lean={"A"})
 assert abs(rs.Y(rs.ytrack[("b", "A")]) - y_sum) < 1e-6 and abs(rs.Y(rs.ytrack[("b", "VREF")]) - y_vref) < 1e-6
 y_b = rs.Y(rs.ytrack[("b", "B")])
+# a VSS track shields the gate tracks from SUM's Metal2 above the devices (Magic's fringe halo
+# gave the innermost gate track about 0.2 fF to SUM, and the pedestal moves about 0.3 mV per 10 aF
+# of RSTF or RSTB on SUM); it ties to the p+ ring where it crosses the ring's sides
+y_sh = rs.Y(rs.ytrack[("t", "VSS")])
+so = rs.rings[0][1]
+hwire(M2, so[0] + 0.05, rs.rings[1][1][2] - 0.05, y_sh)
+for xx in (so[0] + RING_W / 2, so[2] - RING_W / 2):
+    via(xx, y_sh, 0, 1)
 # the VREF shield track ties the PMOS half's well ring where it crosses its sides
 vo = rs.rings[1][1]
 for xx in (vo[0] + RING_W / 2, vo[2] - RING_W / 2):
@@ -412,8 +421,7 @@ via(x3, y3, 0, 1)
 # ---- 3x3 cap_cmim array: C2 in the centre, eight dummies with both plates on VREF ----
 P = 8.11 + 4.5                          # MIM pitch: 4.5 um gaps leave TopMetal1 room for SUM
 cap = pcell("cmim", w="8.11u", l="8.11u")
-x_g = [rs.bbox[2] + 0.6 + 0.8 * i for i in range(3)]   # RST, RSTF, RSTB down to the bottom edge
-ax = x_g[-1] + 6.8
+ax = rs.bbox[2] + 6.0
 ay = y_sum - (2 * 8.11 + 4.5 + 2.25)    # channel between rows 1 and 2 level with the SUM track
 x_s, x_fb, x_v = ax - 2.0, ax - 1.1, ax - 5.0
 for c in range(3):
@@ -465,13 +473,10 @@ vwire(M3, x_v, y_vref, yr2, 0.4)
 via(x_v, yr2, 2, 4)
 rect(M5, x_v - 0.5, yr2 - 0.5, ax, yr2 + 0.5)
 label(M3, "VREF", x_v, (y_vref + yr2) / 2)
-# reset lines: from the gate tracks down to the bottom edge
-for xx, n in zip(x_g, ["RST", "RSTF", "RSTB"]):
-    yy = rs.ends[n][1]
-    hwire(M2, rs.ends[n][0] - 0.3, xx, yy)
-    via(xx, yy, 1, 2)
-    vwire(M3, xx, ota_bot, yy, 0.4)
-    label(M3, n, xx, ota_bot + 0.3)
+# reset lines: pins at the gate tracks' right ends, kept short and apart (RST between RSTF and RSTB,
+# whose edges are simultaneous and opposite)
+for n in ("RST", "RSTF", "RSTB"):
+    label(M2, n, rs.ends[n][0] - 0.5, rs.ends[n][1], 0.3)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 lib.write_gds(OUT)

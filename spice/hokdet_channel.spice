@@ -15,6 +15,9 @@
 .subckt hokdet_channel VDD DVDD VSS VREF VH VL IREF SUM UP DN STB_LV POL_LV UPDN_LV
 xbias VDD VSS IREF ib_ota ib_cup ib_cdn it hokdet_bias
 xcore VDD VSS VREF SUM amp amp rst rstb rstf ib_ota hokdet_core
+* estimate: AMP wiring outside the drawn core, its AMP pin to the two comparator inputs (the core's
+* own AMP wiring is extracted)
+xcpa amp VSS cparasitic c=15f
 * comp_up fires when V_amp rises to VH (less delta); comp_dn when it falls to VL (less delta)
 xcup VDD VSS amp VH cup ib_cup hokdet_comp
 xcdn VDD VSS VL amp cdn ib_cdn hokdet_comp
