@@ -186,6 +186,7 @@ class Row:
             lo, hi = ends.get(key, (xx, xx))
             ends[key] = (min(lo, xx), max(hi, xx))
 
+        lean_gates = []
         for grp, dev, cols, gate, dx in placed:
             a = dev["act"]
             top.add(gdstk.Reference(dev["cell"], (self.X(dx), self.Y(0)), x_reflection=self.flip))
@@ -210,13 +211,9 @@ class Row:
             t = a[3]
             self.r(POLY, gx0, t + 0.15, gx1, t + 0.55)
             cx = (gx0 + gx1) / 2
-            if gate in lean:                             # one contact, a via on it, Metal2 up
+            if gate in lean:                             # contact drawn below, shared by neighbours
                 assert gate == topt[0]
-                self.r(CONT, cx - 0.08, t + 0.27, cx + 0.08, t + 0.43)
-                self.r(M1, cx - 0.155, t + 0.195, cx + 0.155, t + 0.505)
-                self.r(V1, cx - 0.095, t + 0.255, cx + 0.095, t + 0.445)
-                self.r(M2, cx - 0.15, t + 0.2, cx + 0.15, ytop[gate])
-                use(("t", gate), cx)
+                lean_gates.append([gate, gx0, gx1, t])
                 continue
             k = max(1, int((gx1 - gx0 - 0.14) / 0.4))
             for i in range(k):
@@ -232,6 +229,22 @@ class Row:
                 self.r(M1, cx - 0.15, y - 0.15, cx + 0.15, y + 0.15)
                 self.r(V1, cx - 0.095, y - 0.095, cx + 0.095, y + 0.095)
                 use(("t", gate), cx)
+        # lean gates: neighbouring straps of the same net joined in poly, one contact, a via on it
+        # and Metal2 up to the track, so the net carries as little Metal1 as can be
+        merged = []
+        for lg in lean_gates:
+            if merged and merged[-1][0] == lg[0] and merged[-1][3] == lg[3] and lg[1] - merged[-1][2] < 1.5:
+                self.r(POLY, merged[-1][2] - 0.01, lg[3] + 0.15, lg[1] + 0.01, lg[3] + 0.55)
+                merged[-1][2] = lg[2]
+            else:
+                merged.append(list(lg))
+        for gate, gx0, gx1, t in merged:
+            cx = (gx0 + gx1) / 2
+            self.r(CONT, cx - 0.08, t + 0.27, cx + 0.08, t + 0.43)
+            self.r(M1, cx - 0.155, t + 0.195, cx + 0.155, t + 0.505)
+            self.r(V1, cx - 0.095, t + 0.255, cx + 0.095, t + 0.445)
+            self.r(M2, cx - 0.15, t + 0.2, cx + 0.15, ytop[gate])
+            use(("t", gate), cx)
         # one pSD over each PMOS group's devices (the PCells' own pSD would leave slivers between)
         for grp in groups:
             if grp["kind"] == "n":
