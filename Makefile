@@ -2,6 +2,8 @@
 #   make tables                 gm/ID sweeps and delay tables (tables/*.csv, generated)
 #   make sim [CORNER=ss TEMP=70] the whole channel on transistors at one corner and temperature
 #   make testmode [N=64]        the self-test bench, sequencer co-simulated, at CORNER and TEMP
+#   make layout                 the core's GDS (layout/hokdet_core.py), its DRC, LVS and extraction
+#   make layout-png             docs/core_layout.png from that GDS
 #   make test                   what CI runs: every check of signoff/hokdet.toml and the project's tests
 SHELL := /bin/bash
 CONFIG := signoff/hokdet.toml
@@ -10,7 +12,10 @@ TEMP ?= 27
 N ?= 64
 SIM_BENCHES := q1n i50 testmode
 
-.PHONY: all args tables rtl sim testmode test test-make signoff clean
+# The layout scripts need the klayout module and gdstk (pip install gdstk): $PYTHON_EXE by default.
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+.PHONY: all args tables rtl sim testmode test test-make signoff layout layout-png clean
 all: rtl
 
 tables:
@@ -54,8 +59,18 @@ test: rtl test-make signoff
 test-make:
 	bash tests/test_make.sh
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+
+# The drawn core: the GDS, then the kit's DRC, LVS against spice/hokdet_core.spice and the C-only
+# extraction through signoff (signoff/core.toml); the extracted netlist is build/extracted/hokdet_core.spice.
+layout:
+	$(PYTHON) layout/hokdet_core.py
+	signoff run signoff/core.toml --only drc,lvs,pex
+	signoff extract signoff/core.toml hokdet_core
+
+layout-png: layout
+	$(PYTHON) layout/snap.py build/layout/hokdet_core.gds docs/core_layout.png
 
 clean:
 	rm -rf build
