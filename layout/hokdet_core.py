@@ -110,7 +110,6 @@ def label(layer, text, x, y, w=0.4):
 TRACK = 0.65        # M2 track pitch (0.3 wide)
 RING_W = 0.5        # ring Activ width
 SPINES = {}         # net -> list of (y) points where a track or ring meets the spine channel
-RIGHT = {}          # net -> list of (x, y) track ends on the right of a row
 
 
 def ring(x0, y0, x1, y1, kind):
@@ -262,8 +261,6 @@ class Row:
                 rect(NW, o[0] - e, o[1] - e, o[2] + e, o[3] + e)
             grp["outer"] = o
             self.rings.append((grp["net"], o))
-        self.x0 = groups[0]["outer"][0]
-        self.x1 = groups[-1]["outer"][2]
         self.bbox = (min(gp["outer"][0] for gp in groups) - 0.8, min(gp["outer"][1] for gp in groups) - 0.8,
                      max(gp["outer"][2] for gp in groups) + 0.8, max(gp["outer"][3] for gp in groups) + 0.8)
         # M2 tracks
@@ -314,13 +311,14 @@ L_SIDE = {n: "L" for n in SPINE_NETS}
 ROW_GAP = 2.5
 y = 0.0
 
-def place(devsets, bot, topt, sides=L_SIDE, flip=False, ox=0.0, lean=()):
-    """Place a row above the current y."""
+
+def place(devsets, bot, topt, sides=L_SIDE, lean=()):
+    """Place a row above the current y, left-aligned on the spine channel."""
     global y
     # height: tracks below reach -(1.0 + 0.65 n) - 0.55 - ring; rows are placed by their bottoms
     nb = len(bot)
     below = 1.0 + TRACK * (nb - 1) + 0.55 + RING_W + 0.8 if nb else 1.0 + RING_W + 0.8
-    r = Row(ox, y + below, flip).build(devsets, bot, topt, sides, lean=lean)
+    r = Row(0.0, y + below).build(devsets, bot, topt, sides, lean=lean)
     y = r.bbox[3] + ROW_GAP
     return r
 
@@ -381,8 +379,6 @@ for r in (r5, r4, r3, r2, r1):
 # ---- spines: one M3 line per net in the channel on the left ----
 for n, ys in SPINES.items():
     vwire(M3, SPINE_X[n], min(ys) - 0.3, max(ys) + 0.3, SPINE_W.get(n, 0.4))
-ota_top = r1.bbox[3]
-ota_bot = r5.bbox[1]
 for n in ("VDD", "VSS", "IB", "AMP"):
     ys = SPINES[n]
     label(M3, n, SPINE_X[n], max(ys) + 0.1)
