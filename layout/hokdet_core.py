@@ -395,7 +395,7 @@ rx = max(r.bbox[2] for r in (r1, r2, r3, r4, r5)) + 1.0
 rs = Row(rx, y_sum - 1.0, flip=True).build(
     [{"kind": "p", "net": "VSS", "devs": [
         (nmos(0.375, 0.5, 1), ["A", "A"], "RSTB"),    # XMD, NMOS dummy
-        (nmos(0.575, 0.45, 1), ["A", "B"], "RSTF"),   # XMF, finisher
+        (nmos(0.595, 0.45, 1), ["A", "B"], "RSTF"),   # XMF, finisher
         (nmos(1, 1, 1), ["A", "B"], "RST")]},         # XMN, main gate
      {"kind": "n", "net": "VREF", "devs": [
         (pmos(0.3, 0.4, 1), ["A", "B"], "RSTB"),      # XMP, PMOS half

@@ -25,7 +25,7 @@ XMP  A RSTB B VREF sg13_hv_pmos w=0.3u l=0.4u ng=1
 * finisher: NMOS at minimum L for the least charge; W 0.575 um with the NMOS dummy below sets the
 * pedestal near zero at both supply ends (about +30 mV per um of W at 3.3 V on V_amp); R_on about
 * 5 kOhm at ss, 3.0 V, so R_on*C2 = 0.5 ns settles the residue well within its 20 ns
-XMF  A RSTF B VSS sg13_hv_nmos w=0.575u l=0.45u ng=1
+XMF  A RSTF B VSS sg13_hv_nmos w=0.595u l=0.45u ng=1
 * NMOS dummy on SUM: source and drain on A, gate on RSTB: takes back the finisher's charge (about
 * -48 mV per um of W at 3.3 V); L 0.5 um, W 0.375 um from the two-width fit above
 XMD  A RSTB A VSS sg13_hv_nmos w=0.375u l=0.5u ng=1
