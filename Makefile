@@ -4,7 +4,8 @@
 #   make testmode [N=64]        the self-test bench, sequencer co-simulated, at CORNER and TEMP
 #   make layout                 the core's GDS (layout/hokdet_core.py), its DRC, LVS and extraction
 #   make layout-png             docs/core_layout.png from that GDS
-#   make test                   what CI runs: every check of signoff/hokdet.toml and the project's tests
+#   make crossings              each block's shortest bench at the crossing corners (outside CI)
+#   make test                   what CI runs: the project's tests, then signoff/core.toml and signoff/hokdet.toml
 SHELL := /bin/bash
 CONFIG := signoff/hokdet.toml
 CORNER ?= tt
@@ -15,7 +16,7 @@ SIM_BENCHES := q1n i50 testmode
 # The layout scripts need the klayout module and gdstk (pip install gdstk): $PYTHON_EXE by default.
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all args tables rtl sim testmode test test-make signoff layout layout-png clean
+.PHONY: all args tables rtl sim testmode test test-make signoff gds layout layout-png crossings clean
 all: rtl
 
 tables:
@@ -59,13 +60,22 @@ test: rtl test-make signoff
 test-make:
 	bash tests/test_make.sh
 
+# Both configurations, whole: the drawn core's own (signoff/core.toml) and the channel's. Each runs
+# even when the other fails; make fails if either does.
 signoff: rtl layout
-	signoff run $(CONFIG)
+	signoff run signoff/core.toml; core=$$?; signoff run $(CONFIG); chan=$$?; [ $$core -eq 0 ] && [ $$chan -eq 0 ]
+
+# Each block's shortest bench at the crossing corners (crossings/crossings.toml), outside CI; writes
+# docs/crossings.md. JOBS=N sets the cores.
+crossings: rtl layout
+	bash crossings/run.sh
 
 # The drawn core: the GDS, then the kit's DRC, LVS against spice/hokdet_core.spice and the C-only
 # extraction through signoff (signoff/core.toml); the extracted netlist is build/extracted/hokdet_core.spice.
-layout:
+gds:
 	$(PYTHON) layout/hokdet_core.py
+
+layout: gds
 	signoff run signoff/core.toml --only drc,lvs,pex
 	signoff extract signoff/core.toml hokdet_core
 
