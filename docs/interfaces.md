@@ -30,8 +30,10 @@ Each consumer holds its IB pin with a diode-connected sg13_hv_pmos to VDD and mi
   when INP > INN - delta, delta = 7 mV (the designed inward trip shift). OUT drives CUP or CDN.
 - hokdet_oneshot: CUP, CDN in (0/VDD). RST high closes the reset NMOS gate (0/VDD, slow falling
   edge >= 50 ns); RSTF high closes the finisher and falls about 20 ns after RST has fallen; RSTB is
-  the complement of RSTF, with fast edges: it turns the PMOS half and the SUM dummy the other way as
-  the finisher opens. UP (or DN) is a 0/VDD pulse of width T_r for a reset fired by CUP (or CDN).
+  the complement of RSTF, with fast edges. As the finisher opens, RSTB turns the PMOS half off and the
+  NMOS dummy on, and RSTF turns the PMOS dummy on: each switch's dummy turns the other way at the same
+  instant. RSTF's gate load: the finisher (NMOS 0.595/0.45) and the PMOS dummy (0.3/0.4); RSTB's: the
+  PMOS half (0.3/0.4) and the NMOS dummy (0.375/0.5); RST's: the main gate (1/1). UP (or DN) is a 0/VDD pulse of width T_r for a reset fired by CUP (or CDN).
   Power-on reset inside: RST held until the bias current flows, VDD is above about 2.6 V and no
   longer rising.
 - hokdet_injector: STB, POL in (0/VDD, from hokdet_lsup). One packet each rising edge of STB:
@@ -46,5 +48,7 @@ VDD couples into SUM at about 22 fF per volt through the OTA's input pair (measu
 the power-on reset): a supply step of 1 mV moves V_amp by about 0.22 mV until the next reset.
 
 ## Wire loads
-Estimated wire loads are the kit's cparasitic device on SUM, AMP, FB and the comparator inputs,
-each marked in its file as an estimate, until the core is drawn and extracted.
+The core is drawn (layout/hokdet_core.py): benches simulate its C-only extraction, and its
+schematic carries no estimated wire load. Outside the core, estimated wire loads are the kit's
+cparasitic device (the AMP route to the comparators in hokdet_channel, the comparator inputs, the
+one-shot's outputs), each marked in its file as an estimate.
