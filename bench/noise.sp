@@ -21,6 +21,14 @@ noise: input-referred noise of the core with the 1 pF detector: integrating nois
 *   pair in common mode and misses most of its gate capacitance.)
 * C2 is taken at the corner from a bench replica of the array's unit (same cap_cmim, 8.11 x 8.11 um).
 * irn_e = sqrt(ota_e^2 + reset_e^2). ktc_e, sqrt(k T C_SUM)/q, is printed beside reset_e for scale.
+* Operating point while integrating: V_amp = V_SUM + 10 GOhm * I_SUM, and the simulator resolves the
+* summing node's current to about 5 fA only (rounding of the currents of the devices on SUM), so V_amp
+* carries about +-50 uV of numerical scatter from one Newton iteration to the next (a DC sweep of the
+* resistor at tt, extracted core: 5 to 20 GOhm). The default node tolerance (reltol * 1 V + 1 uV, about
+* 0.1 mV on V_amp) sits at that scatter, so the operating point converged or not by chance (tt on one
+* extraction, other corners on others). While integrating, the node tolerance vntol is 1 mV (the ac
+* and noise runs compute the point again, with it): V_amp is then found to within the scatter, far
+* inside the 5 mV check. The reset state goes back to the default tolerance.
 .include $ROOT/spice/hokdet_core.spice
 .include $ROOT/spice/hokdet_comp.spice
 vvdd vdd 0 {vdd}
@@ -74,10 +82,11 @@ xc2r nc2 0 cap_cmim w=8.11u l=8.11u
 .control
 * integrated noise in V rms, not V^2
 unset sqrnoise
-* The integrating state's operating point (10 GOhm DC path, comparators saturated) does not always
-* converge by gmin or source stepping; 1e16 Ohm from every node to ground (0.1 fA at 1 V, 0.001 mV
-* at V_amp through 10 GOhm, noise negligible) makes it converge. The V_amp check below still holds.
+* 1e16 Ohm from every node to ground (0.1 fA at 1 V, 0.001 mV at V_amp through 10 GOhm, noise
+* negligible), in both states.
 option rshunt=1e16
+* integrating: node tolerance 1 mV (see the header) for this op and the ac and noise runs' own
+option vntol=1e-3
 op
 let dv = abs(v(amp) - v(vref))
 if dv > 5e-3
@@ -101,6 +110,8 @@ setplot noise2
 let v_amp_uv = 1e6*onoise_total
 * the reset state: the same circuit with the reset gates closed
 setplot const
+* reset: the default node tolerance again
+option vntol=1e-6
 alter vrst dc = $vdd_text
 alter vrstf dc = $vdd_text
 alter vrstb dc = 0

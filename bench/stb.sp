@@ -6,6 +6,14 @@ stb: phase margin of the core's loop, reset closed and reset open (integrating)
 * 2 = current run (checked against an analytic loop: error below 1e-8).
 * DC path while integrating: a noiseless 10 GOhm bench resistor from FB to SUM (review DR7); each
 * state's operating point must put V_amp within 5 mV of VREF, or the deck stops with no figure.
+* Operating point while integrating: V_amp = V_SUM + 10 GOhm * I_SUM, and the simulator resolves the
+* summing node's current to about 5 fA only (rounding of the currents of the devices on SUM), so V_amp
+* carries about +-50 uV of numerical scatter from one Newton iteration to the next (a DC sweep of the
+* resistor at tt, extracted core: 5 to 20 GOhm). The default node tolerance (reltol * 1 V + 1 uV, about
+* 0.1 mV on V_amp) sits at that scatter, so the operating point converged or not by chance (tt on one
+* extraction, other corners on others). While integrating, the node tolerance vntol is 1 mV (each ac
+* run computes the point again, with it): V_amp is then found to within the scatter, far inside the
+* 5 mV check. The reset state keeps the default tolerance.
 * pm = 180 + phase(T) at |T| = 1 (phase unwrapped, 0 at DC); the loop must cross unity once, falling.
 .include $ROOT/spice/hokdet_core.spice
 .include $ROOT/spice/hokdet_comp.spice
@@ -45,9 +53,8 @@ ipr 0 amp dc 0 ac 0
 xcup vdd 0 amp vh cup ibu hokdet_comp
 xcdn vdd 0 vl amp cdn ibd hokdet_comp
 .control
-* The integrating state's operating point (10 GOhm DC path, comparators saturated) does not always
-* converge by gmin or source stepping; 1e16 Ohm from every node to ground (0.1 fA at 1 V, 0.001 mV
-* at V_amp through 10 GOhm, noise negligible) makes it converge. The V_amp check below still holds.
+* 1e16 Ohm from every node to ground (0.1 fA at 1 V, 0.001 mV at V_amp through 10 GOhm, noise
+* negligible), in both states.
 option rshunt=1e16
 * ---- state 1: reset closed (ac1, ac2); state 2: reset open (ac3, ac4) ----
 op
@@ -67,6 +74,8 @@ let vdd_now = op1.v(vdd)
 alter vrst dc = 0
 alter vrstb dc = $&vdd_now
 alter vrstf dc = 0
+* integrating: node tolerance 1 mV (see the header) for this op and the two ac runs' own
+option vntol=1e-3
 op
 let dv = abs(v(amp) - v(vref))
 if dv > 5e-3
