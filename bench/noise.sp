@@ -136,6 +136,9 @@ let irn_e = sqrt(ota_e^2 + reset_e^2)
 let c2_ff = ac1.c2_ff
 let c_sum_ff = ac1.c_sum_ff
 let v_amp_uv = noise2.v_amp_uv
-print v_amp_uv v_sum_reset_uv c2_ff c_sum_ff ota_e reset_e ktc_e irn_e
+* V_amp - VREF at each state's operating point (the 5 mV check's margin)
+let dvamp_int_mv = 1e3*(op1.v(amp) - op1.v(vref))
+let dvamp_reset_mv = 1e3*(op2.v(amp) - op2.v(vref))
+print v_amp_uv v_sum_reset_uv c2_ff c_sum_ff ota_e reset_e ktc_e irn_e dvamp_int_mv dvamp_reset_mv
 .endc
 .end

@@ -136,6 +136,9 @@ let fc_reset_mhz = fc_out[0]/1e6
 let fc_int_mhz = fc_out[1]/1e6
 let t0_reset_db = a_dc[0]
 let t0_int_db = a_dc[1]
-print pm_reset_deg pm_int_deg fc_reset_mhz fc_int_mhz t0_reset_db t0_int_db
+* V_amp - VREF at each state's operating point (the 5 mV check's margin)
+let dvamp_reset_mv = 1e3*(op1.v(amp) - op1.v(vref))
+let dvamp_int_mv = 1e3*(op2.v(amp) - op2.v(vref))
+print pm_reset_deg pm_int_deg fc_reset_mhz fc_int_mhz t0_reset_db t0_int_db dvamp_reset_mv dvamp_int_mv
 .endc
 .end
