@@ -123,3 +123,11 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   What remains is the devices' evaluation: about 1 ms a Newton iteration for the channel's PSP
   devices, about 260 000 time points for 128 packets and 64 resets at reltol 1e-4. The bench's limit
   is 30 minutes after these three attempts; the README says so.
+- The stb and noise decks' integrating-state operating point failed at tt on the extracted core
+  (and earlier at other corners): V_amp 1.69 V, VREF 0.64 V from the transient fallback. Cause:
+  through the 10 GOhm DC path V_amp carries about +-50 uV of numerical scatter (ngspice resolves
+  SUM's current to about 5 fA), and the default node tolerance on V_amp, about 0.1 mV, sat at that
+  scatter, so the op converged by chance; the 1e16 Ohm shunts noted above were not the cure. Fix: a
+  1 mV node tolerance while integrating (vntol 1e-3, five times inside the 5 mV check of design
+  review DR7); the reset state keeps the default. It converges at the four corners, both supply
+  ends and 10 samples at each corner (signoff sim stb noise, 23 December).
