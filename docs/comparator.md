@@ -1,0 +1,52 @@
+# hokdet_comp: the trip shift's window under mismatch
+
+The comparator trips delta inside its threshold (VH - delta for comp_up, VL + delta for comp_dn),
+delta = 7 mV nominal, set by the input pair's 15/13 finger ratio. Row comp_shift holds the nominal
+delta to 5.5-8.5 mV at each corner. Row comp_shift_mc holds each mismatch sample (10 at each of
+four corners) to the window below: what the self-test and the charge band allow one comparator.
+
+## The self-test (test mode, rows testmode and inj_step)
+
+After a reset V_amp starts at VREF; the threshold sits 0.2 V - delta from it. One 10 fC packet
+moves V_amp by 100.5 to 103.5 mV (row inj_step). The test counts one pulse per two packets, so two
+packets must fire the comparator and one must never fire. Allowances against each (mV):
+
+| term | two must fire | one must not fire |
+|---|---|---|
+| packet steps | 2 x 100.5 = 201.0 | 103.5 |
+| OTA gain shortfall over the two steps | -0.4 | (helps: not counted) |
+| overdrive to fire | 0.5 | 0.5 (kept as margin) |
+| pedestal, start of V_amp (row pedestal) | 1.0 | 1.0 |
+| OTA offset: 3 sigma of 0.45 mV (spice/hokdet_ota.spice, 30 seeds), no trim | 1.35 | 1.35 |
+| systematic | 0.5 | 0.5 |
+
+- Two packets fire: 201.0 - 0.4 >= 200 - delta + 0.5 + 1.0 + 1.35 + 0.5, so delta >= 2.75 mV.
+- One packet never fires: 103.5 + 1.0 + 1.35 + 0.5 <= 200 - delta - 0.5, so delta <= 93.65 mV.
+
+## The charge band (rows q_per_pulse, 17 to 23 fC)
+
+The charge per pulse is about C2 x (0.2 V - delta): it moves 0.5 % per mV of delta. The least
+charge of the corners is ff_hot's 17.72 fC at its nominal delta 7.45 mV (full run of 22 December,
+the comparator before the matching fix): 4.1 % above 17 fC, so delta may grow 8.1 mV, to 15.5 mV.
+The most is ss_cold's 21.73 fC at 7.05 mV: 5.8 % below 23 fC, so delta may fall 11.7 mV, to
+-4.6 mV, which the self-test's bound already excludes.
+
+## Window
+
+delta of each sample at least 3 mV (2.75 rounded up) and at most 15 mV (15.5 rounded down, for the
+rest of the channel's mismatch in the same band): row comp_shift_mc, min 3, max 15.
+
+## Figures (bench comp, signoff sim, 23 December 2026, on the schematic)
+
+`signoff sim signoff/hokdet.toml comp --corner tt --samples 10 --out /work/runs/comp-mc -j 2` and
+`... --corner ss_cold,ss_hot,ff_hot --samples 10 --out /work/runs/comp-mc-corners -j 2`:
+
+| corner | shift nominal | shift over 10 samples | sigma | td_fast | td_slow | gain | current |
+|---|---|---|---|---|---|---|---|
+| tt | 6.65 mV | 5.25 to 7.45 mV | 0.63 mV | 33.3 ns | 81.3 ns | 83.6 dB | 10.9 uA |
+| ss_cold | 6.35 mV | 5.15 to 7.15 mV | 0.57 mV | 32.8 ns | 72.9 ns | 83.1 dB | 10.7 uA |
+| ss_hot | 7.65 mV | 6.25 to 8.55 mV | 0.65 mV | 37.2 ns | 84.6 ns | 83.0 dB | 11.1 uA |
+| ff_hot | 7.05 mV | 5.55 to 7.95 mV | 0.69 mV | 35.1 ns | 82.5 ns | 83.5 dB | 11.2 uA |
+
+The gain column is bounded by the bench's 0.1 mV sweep step (83 to 84 dB whenever the comparator's
+gain is higher); the supply current reaches 11.9 uA in one ff_hot sample.
