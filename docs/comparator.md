@@ -38,15 +38,15 @@ rest of the channel's mismatch in the same band): row comp_shift_mc, min 3, max 
 
 ## Figures (bench comp, signoff sim, 23 December 2026, on the schematic)
 
-`signoff sim signoff/hokdet.toml comp --corner tt --samples 10 --out /work/runs/comp-mc -j 2` and
-`... --corner ss_cold,ss_hot,ff_hot --samples 10 --out /work/runs/comp-mc-corners -j 2`:
+`signoff sim signoff/hokdet.toml comp --corner tt,ss_cold,ss_hot,ff_hot --samples 10 --out /work/runs/comp-mc2 -j 2`:
 
 | corner | shift nominal | shift over 10 samples | sigma | td_fast | td_slow | gain | current |
 |---|---|---|---|---|---|---|---|
-| tt | 6.65 mV | 5.25 to 7.45 mV | 0.63 mV | 33.3 ns | 81.3 ns | 83.6 dB | 10.9 uA |
-| ss_cold | 6.35 mV | 5.15 to 7.15 mV | 0.57 mV | 32.8 ns | 72.9 ns | 83.1 dB | 10.7 uA |
-| ss_hot | 7.65 mV | 6.25 to 8.55 mV | 0.65 mV | 37.2 ns | 84.6 ns | 83.0 dB | 11.1 uA |
-| ff_hot | 7.05 mV | 5.55 to 7.95 mV | 0.69 mV | 35.1 ns | 82.5 ns | 83.5 dB | 11.2 uA |
+| tt | 6.55 mV | 5.25 to 7.35 mV | 0.63 mV | 33.3 ns | 76.9 ns | 83.5 dB | 10.8 uA |
+| ss_cold | 6.35 mV | 5.05 to 7.05 mV | 0.59 mV | 32.9 ns | 78.1 ns | 83.3 dB | 10.6 uA |
+| ss_hot | 7.65 mV | 6.15 to 8.55 mV | 0.67 mV | 37.4 ns | 90.0 ns | 82.9 dB | 11.0 uA |
+| ff_hot | 7.05 mV | 5.45 to 7.85 mV | 0.71 mV | 35.4 ns | 89.5 ns | 83.3 dB | 11.1 uA |
 
 The gain column is bounded by the bench's 0.1 mV sweep step (83 to 84 dB whenever the comparator's
-gain is higher); the supply current reaches 11.9 uA in one ff_hot sample.
+gain is higher). Under mismatch the supply current reaches 11.8 uA and the slow-ramp delay 94.6 ns
+(ss_hot) in single samples; the rows hold them at the nominal corners.
