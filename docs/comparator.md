@@ -50,3 +50,13 @@ rest of the channel's mismatch in the same band): row comp_shift_mc, min 3, max 
 The gain column is bounded by the bench's 0.1 mV sweep step (83 to 84 dB whenever the comparator's
 gain is higher). Under mismatch the supply current reaches 11.8 uA and the slow-ramp delay 94.6 ns
 (ss_hot) in single samples; the rows hold them at the nominal corners.
+
+## The channel with this comparator (signoff sim, 23 December 2026, on the schematic)
+
+- q1n, `--corner ss_cold,ff_hot --samples 10 --out /work/runs/comp-q1n-mc`: q_per_pulse 21.87 fC
+  (ss_cold) and 18.01 fC (ff_hot); under mismatch 21.73 to 22.51 fC (ss_cold) and 17.87 to
+  18.09 fC (ff_hot): row q_per_pulse_mc_corners met.
+- q1n, `--corner tt --out /work/runs/comp-q1n-tt` (with the locked row's 10 samples): 19.89 fC,
+  function_typ 0.53 %, under mismatch 19.73 to 19.99 fC.
+- stb, four corners, `--out /work/runs/comp-stb2`: pm_reset 64.2 to 69.6 deg, pm_integrate 76.4
+  to 85.7 deg, with the pair's larger gate capacitance on AMP.
