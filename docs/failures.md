@@ -24,7 +24,8 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   stage's Miller capacitance put a 2.85 MHz pole on its output, then the first inverter's gate
   loaded it. Fix: a cascoded second stage, its PMOS mirror at L 0.5 um, a minimum first inverter:
   50 to 70 ns over the corners (bench comp).
-- The trip shift rose to 8.15 mV once the cascode came in (9:8 fingers). Fix: 10:9, 7.05 to 8.25 mV.
+- The trip shift rose to 8.15 mV once the cascode came in (9:8 fingers). Fix: 10:9, 7.05 to 8.25 mV
+  (that comparator; the matched one below uses 15:13).
 - RSTF fell 118 ns before RST was down. Cause: RST's sense inverter tripped near 2.2 V (weak NMOS,
   strong PMOS). Fix: strong NMOS, weak PMOS, trip near 0.6 V.
 - RST fell in 218 ns and T_r was 390 ns. Cause: RST's gate loads were underestimated by about 2x.
@@ -131,3 +132,14 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   1 mV node tolerance while integrating (vntol 1e-3, five times inside the 5 mV check of design
   review DR7); the reset state keeps the default. It converges at the four corners, both supply
   ends and 10 samples at each corner (signoff sim stb noise, 23 December).
+- The comparator's trip spread with a sigma of 2.73 mV over 10 samples at tt (5.6 mV over 60 seeds
+  in a design run). Cause: the stage-1 diode loads, the cross-coupled pair and stage 2 reached the
+  input scaled by gm_load/gm_pair. Long-L diode loads (L 16 um) gave 1.3 mV but td_fast 135 ns and
+  td_slow 181 ns: within about 0.5 V of headroom their area set a slow pole. Triode NMOS loads (gate
+  on VDD) rose about 1.9x at ss_hot and left the pair no headroom at 0.8 V common mode. A stage-3
+  cascode biased from the PMOS mirror's diode fell into triode at 3.6 V (td_slow 120 ns at ff_hot).
+  A tail of 6 fingers stalled q1n's power-up at ff_hot ('timestep too small' at the bias cascode).
+  Fix: rppd poly loads under small cascodes in stage 1 (no V_T in the load), degenerated NMOS diodes
+  in stages 2 and 3, a 6 uA tail in 3 fingers, a 15:13 finger ratio: sigma 0.59 to 0.71 mV over 10
+  samples at each corner (bench comp, 23 December), every comparator row met. Its input pair now
+  puts 0.54 and 0.62 pF of gate on AMP (0.11 pF before), which the channel benches carry.
