@@ -21,9 +21,11 @@ def main():
         sys.exit(f"results.py: {sys.argv[1]} is not signoff's table of results")
     readme = Path(__file__).resolve().parent.parent / "README.md"
     text = readme.read_text()
-    section = (f"{BEGIN}\nFrom `{sys.argv[2]}`. Every figure is simulated on transistors from the blocks' "
-               f"schematics with estimated wire loads (\"on the schematic\"): no block is drawn or extracted "
-               f"yet. Rows not met stand in signoff/pending.\n\n{table}\n{END}")
+    section = (f"{BEGIN}\nFrom `{sys.argv[2]}`. Every figure is simulated on transistors. The core (OTA, "
+               f"reset gate, capacitor array) is drawn, and every bench that instantiates it simulates its C-only "
+               f"extraction; the other blocks are schematics with estimated wire loads. signoff calls a run "
+               f"\"on the schematic\" when any block in it is a schematic, as every channel bench's is. Rows not "
+               f"met stand in signoff/pending.\n\n{table}\n{END}")
     if BEGIN in text:
         text = re.sub(re.escape(BEGIN) + r".*?" + re.escape(END), lambda _: section, text, flags=re.S)
     elif "RESULTS_TABLE" in text:
