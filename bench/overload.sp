@@ -1,43 +1,140 @@
-overload: pulses resume after an overload (review DR1)
-* Row: overload_recovery (pulses_after).
-* +-20 uA for 5 us (far past the 0.2 V that I x R_on allows) and then +-1 nA of the same sign: the
-* pulses counted in the 50 us after the overload ends. +20 uA fires DN, -20 uA fires UP.
-* A pulse counts where its rising edge falls after the overload. pulses_after is the sign with fewer. At 1 nA the period is about 20 us, so 2 or 3 are expected.
+overload: only right-sign pulses during and after an overload, and the 1 nA period back (R6, DR1)
+* Rows: overload_wrong (wrong_pulses), overload_recovery (pulses_after), overload_period
+* (period_err_pct).
+* One transient of the whole channel, four segments after the power-up: I_over for 1 us into SUM,
+* then 1 nA of the same sign until the next segment:
+*   1  +20 uA at 4 us, +1 nA to 95 us      2  +5 uA at 95 us, +1 nA to 166 us
+*   3  -20 uA at 166 us, -1 nA to 257 us   4  -5 uA at 257 us, -1 nA to 328 us
+* +I fires DN, -I fires UP. 20 uA is the project's overload current, past what the OTA sinks (about
+* 16 uA) or sources (8 uA) through the closed reset gate; 5 uA is one that it still holds. 1 us is
+* three resets at the overload's rate: the wrong-sign fault of review R6 shows from the second on.
+* A segment's 1 nA part lasts 90 us (1, 3) or 70 us (2, 4): the first pulse after an overload may
+* come up to about two periods late (charge left on SUM by the reset that the overload's end cuts
+* short moves V_amp by up to a threshold's distance), then two periods (1, 3) or one (2, 4) at up to
+* 21.7 fC a pulse.
+* wrong_pulses: rising edges of the other sign's output from the overload's start to the segment's
+*   end; the most over the segments.
+* pulses_after: rising edges of the right sign's output in the 50 us after the overload ends; the
+*   fewest over the segments.
+* period_err_pct: the first whole 1 nA period after the overload, p1 to p2 (p1 the first right-sign
+*   pulse rising after the overload has ended), against the steady 1 nA period of that sign, p2 to
+*   p3 of segment 1 or 3; |error| in %, the largest over the segments.
+* Every pulse time is a measure bounded by its segment: a missing pulse fails its measure and stops
+* the run before anything is printed.
 .include $ROOT/spice/hokdet_channel.spice
 .include $ROOT/bench/inc/fixture.inc
 .include $ROOT/bench/inc/idle_test.inc
-.param t_on=4u t_off=9u i_over=20u i_after=1n
-iin 0 sum pwl(0 0 {t_on} 0 {t_on+10n} {i_over} {t_off} {i_over} {t_off+10n} {i_after})
+.param te=10n ia=20u ib=5u ic=-20u id=-5u i1=1n
+iin 0 sum pwl(0 0 4u 0 {4u+te} {ia} 5u {ia} {5u+te} {i1}
++ 95u {i1} {95u+te} {ib} 96u {ib} {96u+te} {i1}
++ 166u {i1} {166u+te} {ic} 167u {ic} {167u+te} {-i1}
++ 257u {-i1} {257u+te} {id} 258u {id} {258u+te} {-i1})
 xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .save v(up) v(dn) v(vdd)
 .control
-set fewest_text = 1e9
-foreach run 1 2
-  if $run = 2
-    alterparam i_over=-20u
-    alterparam i_after=-1n
-    reset
+tran 20n 328u uic
+meas tran vdd_end find v(vdd) at=320u
+let th = vdd_end/2
+let n = length(time)
+let tt = time[1,n-1]
+let hu = v(up) gt th
+let hd = v(dn) gt th
+let eu = (hu[1,n-1] - hu[0,n-2]) gt 0.5
+let ed = (hd[1,n-1] - hd[0,n-2]) gt 0.5
+let wrong_max = 0
+let after_min = 1e9
+let err_max = 0
+foreach seg 1 2 3 4
+  if $seg = 1
+    let t_on = 4u
+    let t_stop = 95u
   end
-  tran 20n 59u uic
-  let fewest = $fewest_text
-  meas tran vdd_end find v(vdd) at=58u
-  let th = vdd_end/2
-  if $run = 1
-    let hi = v(dn) gt th
+  if $seg = 2
+    let t_on = 95u
+    let t_stop = 166u
+  end
+  if $seg = 3
+    let t_on = 166u
+    let t_stop = 257u
+  end
+  if $seg = 4
+    let t_on = 257u
+    let t_stop = 328u
+  end
+  let t_end = t_on + 1u + 10n
+  let inseg = (tt gt t_on)*(tt lt t_stop)
+  let in50 = (tt gt t_end)*(tt lt (t_end + 50u))
+  * a measure that finds no pulse leaves its sentinel, and the run stops below
+  let p1 = -1
+  let p2 = -1
+  let p3 = -1
+  if t_on < 160u
+    let n_wrong = mean(eu*inseg)*(n-1)
+    let n_after = mean(ed*in50)*(n-1)
+    meas tran p1 when v(dn)=$&th rise=1 from=$&t_end to=$&t_stop
+    if p1 < 0
+      echo "Error: segment $seg has no pulse after the overload"
+      quit 1
+    end
+    let p1s = p1 + 50n
+    meas tran p2 when v(dn)=$&th rise=1 from=$&p1s to=$&t_stop
   else
-    let hi = v(up) gt th
+    let n_wrong = mean(ed*inseg)*(n-1)
+    let n_after = mean(eu*in50)*(n-1)
+    meas tran p1 when v(up)=$&th rise=1 from=$&t_end to=$&t_stop
+    if p1 < 0
+      echo "Error: segment $seg has no pulse after the overload"
+      quit 1
+    end
+    let p1s = p1 + 50n
+    meas tran p2 when v(up)=$&th rise=1 from=$&p1s to=$&t_stop
   end
-  let n = length(hi)
-  let after = time[1,n-1] gt 9u
-  let rises = ((hi[1,n-1] - hi[0,n-2]) gt 0.5)*after
-  let count = mean(rises)*(n-1)
-  echo "run $run: $&count pulses after the overload"
-  if count < fewest
-    let fewest = count
+  if p2 < 0
+    echo "Error: segment $seg has no first whole period after the overload"
+    quit 1
   end
-  set fewest_text = "$&fewest"
+  let t_first = p2 - p1
+  * the steady period of the sign, from segments 1 and 3 (a pulse stays high about 200 ns, so
+  * 50 ns after a pulse's edge the next rising edge is the next pulse)
+  if $seg = 1
+    let p2s = p2 + 50n
+    meas tran p3 when v(dn)=$&th rise=1 from=$&p2s to=$&t_stop
+    if p3 < 0
+      echo "Error: segment $seg has no second period after the overload"
+      quit 1
+    end
+    let t_ref_dn = p3 - p2
+  end
+  if $seg = 3
+    let p2s = p2 + 50n
+    meas tran p3 when v(up)=$&th rise=1 from=$&p2s to=$&t_stop
+    if p3 < 0
+      echo "Error: segment $seg has no second period after the overload"
+      quit 1
+    end
+    let t_ref_up = p3 - p2
+  end
+  if t_on < 160u
+    let t_ref = t_ref_dn
+  else
+    let t_ref = t_ref_up
+  end
+  let err = 100*abs(t_first - t_ref)/t_ref
+  let p1_us = 1e6*(p1 - t_end)
+  echo "segment $seg: $&n_wrong wrong-sign pulses, $&n_after right-sign pulses in 50 us after, first pulse $&p1_us us after the overload, first period $&t_first s against $&t_ref s ($&err %)"
+  if n_wrong > wrong_max
+    let wrong_max = n_wrong
+  end
+  if n_after < after_min
+    let after_min = n_after
+  end
+  if err > err_max
+    let err_max = err
+  end
 end
-let pulses_after = $fewest_text
-print pulses_after
+let wrong_pulses = wrong_max
+let pulses_after = after_min
+let period_err_pct = err_max
+print wrong_pulses pulses_after period_err_pct
 .endc
 .end

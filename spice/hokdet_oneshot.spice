@@ -3,8 +3,11 @@
 * discharges the MOS capacitor C_H on node X from VDD; X stays above 1.5 V, so C_H (NMOS gate
 * on X, channel on VSS) is in strong inversion over its whole ramp (review DR6). Inverter INVX trips
 * at about VDD/2 and resets the latches: T_r ~ C_H (VDD - V_M) / I_OS + half of RST's fall.
-* Re-arming waits until RSTF has fallen (RST fully down + about 20 ns); a comparator still high then
-* sets the latch again: overload saturates the rate at about 1/(T_r + 120 ns), never locks up (DR1).
+* Re-arming waits until RSTF has fallen (RST fully down + about 20 ns). A comparator that was low
+* at some moment after RST went down sets its latch as it rises; one that stayed high through the
+* reset (its level held from AMP tied to SUM) sets it only after the blanking time T_b, about 100 ns
+* after RSTF: level-armed, it never locks up (DR1), and in an overload only the right sign fires
+* (review R6), at about 1/(T_r + 160 ns).
 * RST: fast rise, falling edge starved by an NMOS mirror of IT (1 uA into about 30 fF, DR3).
 * RSTB: the complement of RSTF, fast: it rises as the finisher opens (hokdet_rstsw needs that).
 * RSTF: rises with RST, falls about 20 ns after RST is down (low-threshold sense + starved delay).
@@ -60,13 +63,34 @@ xmcp VSS BV VSS VSS sg13_hv_nmos w=4u l=4u ng=1      $ C_P, about 70 fF: 1 uA ta
 xipn POR BV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1    $ POR = not BV
 xipp POR BV VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
 * ================= UP latch (NOR latch, reset-dominant) =================
+* Set: SETU = CUP & !RSTF & !(BLK & !LU). While the reset holds AMP to SUM the comparators' levels
+* mean nothing (in an overload SUM, and AMP with it, sits past the other sign's threshold). A CUP
+* that was low at some moment after RST went down (flag LU) sets the latch as it rises, once RSTF
+* is down: the comparator whose level is true once the loop is open fires with no added delay, and
+* normal pulses never wait. A CUP that stayed high through the reset sets it only once BLK has
+* fallen, T_b after RSTF (AMP's recovery with the loop open and the comparator's delay): level-
+* armed, it fires again after each reset while CUP stays high (DR1).
 xicun CUPB CUP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ minimum gates: logic loads of a few fF
 xicup CUPB CUP VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-* SETU = NOR(CUPB, RSTF): CUP high and RST down for 20 ns
+* LU: NAND latch LUB = NAND(HL, LU), LU = NAND(LUB, CUP): LUB held high while HL is low (RST up),
+* then cleared by CUP low
+xlbn1 LUB HL LB1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1     $ least gates on HL (its rise is a weak PMOS's): minimum NMOS and PMOS
+xlbn2 LB1 LU VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xlbp1 LUB HL VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
+xlbp2 LUB LU VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xlun1 LU LUB LU1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xlun2 LU1 CUP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xlup1 LU LUB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xlup2 LU CUP VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+* SETU = NOR(CUPB, RSTF, BLK & LUB); xsun2 and xsup2 (RSTF) are as they were, so RSTF keeps its load
 xsun1 SETU CUPB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xsun2 SETU RSTF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xsup1 SETU CUPB SU1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xsun3 SETU BLK SUB VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsun4 SUB LUB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsup1 SU2 CUPB SU1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xsup2 SU1 RSTF VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xsup3 SETU BLK SU2 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xsup4 SETU LUB SU2 VDD sg13_hv_pmos w=2u l=0.4u ng=1
 * PUB = NOR(SETU, PU)
 xbun1 PUB SETU VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xbun2 PUB PU VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -82,10 +106,22 @@ xpup3 PU2 POR VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1
 * ================= DN latch, the same =================
 xicdn CDNB CDN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xicdp CDNB CDN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xldbn1 LDB HL DB1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xldbn2 DB1 LD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xldbp1 LDB HL VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
+xldbp2 LDB LD VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xldn1 LD LDB LD1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xldn2 LD1 CDN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xldp1 LD LDB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xldp2 LD CDN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xsdn1 SETD CDNB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xsdn2 SETD RSTF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xsdp1 SETD CDNB SD1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xsdn3 SETD BLK SDB VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsdn4 SDB LDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsdp1 SD2 CDNB SD1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xsdp2 SD1 RSTF VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xsdp3 SETD BLK SD2 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xsdp4 SETD LDB SD2 VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xbdn1 PDB SETD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xbdn2 PDB PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xbdp1 PDB SETD BD1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
@@ -123,6 +159,19 @@ xfbn DLB DL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xfbp DLB DL VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xffn RSTF DLB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ RSTF driver: a minimum NMOS gate and its route
 xffp RSTF DLB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+* ================= BLK: blanking, up with the reset, down T_b after RSTF has fallen =================
+* BN is held at VDD while HL (RST's low-threshold sense) is low, and discharged by 0.5 uA from I_REF
+* once RST is down; BLK = BN through two inverters falls as BN passes V_M: T_b ~ C_BN (VDD - V_M) /
+* 0.5 uA from HL's rise, about 20 ns before RSTF falls. The flags and BN take their gates on HL,
+* not on DL, DLB or RSTF: HL's slower rise only moves RSTF's lag, while DL's ramp, DLB, RSTF and
+* RSTB keep their loads and edges (they set the reset gate's charge cancellation).
+xbkp BN HL VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1     $ holds BN at VDD against the 0.5 uA sink while RST is up; least gate on HL
+xbks BN VN VSS VSS sg13_hv_nmos w=1u l=4u ng=1          $ starved fall, 0.5 uA: half a unit of xmnd, as xdls
+xcbk BN VSS cap_cmim w=4u l=4u                           $ 25 fF beside about 9 fF of gates: T_b about 100 ns after RSTF at tt
+xbin BNB BN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       $ trip at about VDD/2 (PMOS 3x); L 1 um limits crowbar current on the slow ramp
+xbip BNB BN VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
+xbon BLK BNB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ drives the two set gates' BLK inputs
+xbop BLK BNB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 * ================= RSTB = not RSTF, fast =================
 * The reset gate's SUM dummy and PMOS half (gates on RSTB) must turn the other way as the finisher
 * opens, not while the loop is still closed (hokdet_rstsw): RSTB is RSTF inverted, one gate later,
