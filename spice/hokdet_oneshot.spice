@@ -7,7 +7,7 @@
 * at some moment after RST went down sets its latch as it rises; one that stayed high through the
 * reset (its level held from AMP tied to SUM) sets it only after the blanking time T_b, about 100 ns
 * after RSTF: level-armed, it never locks up (DR1), and in an overload only the right sign fires
-* (review R6), at about 1/(T_r + 160 ns).
+* (review R6), one pulse each T_r + 90 ns or so (0.34 us at tt).
 * RST: fast rise, falling edge starved by an NMOS mirror of IT (1 uA into about 30 fF, DR3).
 * RSTB: the complement of RSTF, fast: it rises as the finisher opens (hokdet_rstsw needs that).
 * RSTF: rises with RST, falls about 20 ns after RST is down (low-threshold sense + starved delay).
@@ -15,7 +15,7 @@
 * (about 2.6 V tt, 2.35-2.85 V over corners) and VDD has stopped rising (below about 0.2 V/us);
 * then BV, charged from I_REF, releases it about 0.12 us later (review DR1).
 * Supply current: IT diode 1 uA + NMOS-side diode 1 uA + POR level detector 0.5 uA static; I_OS
-* 1 uA only during a pulse.
+* 1 uA only during a pulse, the blanking's 0.5 uA only while RSTF is up.
 * IT: hokdet_bias sinks 1 uA from IT; a PMOS diode to VDD holds it (docs/interfaces.md).
 .subckt hokdet_oneshot VDD VSS CUP CDN IT RST RSTB RSTF UP DN
 * ================= bias =================
@@ -65,18 +65,17 @@ xipp POR BV VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
 * ================= UP latch (NOR latch, reset-dominant) =================
 * Set: SETU = CUP & !RSTF & !(BLK & !LU). While the reset holds AMP to SUM the comparators' levels
 * mean nothing (in an overload SUM, and AMP with it, sits past the other sign's threshold). A CUP
-* that was low at some moment after RST went down (flag LU) sets the latch as it rises, once RSTF
-* is down: the comparator whose level is true once the loop is open fires with no added delay, and
-* normal pulses never wait. A CUP that stayed high through the reset sets it only once BLK has
+* that was low at some moment after RSTF fell (flag LU) sets the latch as it rises: the comparator
+* whose level is true once the loop is open fires with no added delay, and normal pulses never wait. A CUP that stayed high through the reset sets it only once BLK has
 * fallen, T_b after RSTF (AMP's recovery with the loop open and the comparator's delay): level-
 * armed, it fires again after each reset while CUP stays high (DR1).
 xicun CUPB CUP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ minimum gates: logic loads of a few fF
 xicup CUPB CUP VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-* LU: NAND latch LUB = NAND(HL, LU), LU = NAND(LUB, CUP): LUB held high while HL is low (RST up),
-* then cleared by CUP low
-xlbn1 LUB HL LB1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1     $ least gates on HL (its rise is a weak PMOS's): minimum NMOS and PMOS
+* LU: NAND latch LUB = NAND(OPN, LU), LU = NAND(LUB, CUP): LUB held high while OPN is low (RSTF
+* up), then cleared by CUP low
+xlbn1 LUB OPN LB1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1    $ minimum logic: the flag drives one gate pair
 xlbn2 LB1 LU VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xlbp1 LUB HL VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
+xlbp1 LUB OPN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
 xlbp2 LUB LU VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xlun1 LU LUB LU1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xlun2 LU1 CUP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -106,9 +105,9 @@ xpup3 PU2 POR VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1
 * ================= DN latch, the same =================
 xicdn CDNB CDN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xicdp CDNB CDN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-xldbn1 LDB HL DB1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xldbn1 LDB OPN DB1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xldbn2 DB1 LD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xldbp1 LDB HL VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
+xldbp1 LDB OPN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
 xldbp2 LDB LD VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xldn1 LD LDB LD1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xldn2 LD1 CDN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -159,15 +158,17 @@ xfbn DLB DL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xfbp DLB DL VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xffn RSTF DLB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ RSTF driver: a minimum NMOS gate and its route
 xffp RSTF DLB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-* ================= BLK: blanking, up with the reset, down T_b after RSTF has fallen =================
-* BN is held at VDD while HL (RST's low-threshold sense) is low, and discharged by 0.5 uA from I_REF
-* once RST is down; BLK = BN through two inverters falls as BN passes V_M: T_b ~ C_BN (VDD - V_M) /
-* 0.5 uA from HL's rise, about 20 ns before RSTF falls. The flags and BN take their gates on HL,
-* not on DL, DLB or RSTF: HL's slower rise only moves RSTF's lag, while DL's ramp, DLB, RSTF and
-* RSTB keep their loads and edges (they set the reset gate's charge cancellation).
-xbkp BN HL VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1     $ holds BN at VDD against the 0.5 uA sink while RST is up; least gate on HL
+* ================= OPN and BLK: the loop is open; blanking =================
+* OPN = not RSTF through a minimum inverter: about 1 fF more on RSTF, which moved the pedestal by
+* under 0.01 mV (bench pedestal's deck, tt, 3.0 V). HL, DL and DLB take no new gate: 5 fF more on HL
+* lengthened RSTF's lag by 3 ns and moved the pedestal by 0.4 mV in the same deck.
+xopn OPN RSTF VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1  $ least gate on RSTF; OPN drives about 5 fF: rise in about 1 ns
+xopp OPN RSTF VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1
+* BN is held at VDD while OPN is low (RSTF up) and discharged by 0.5 uA from I_REF once RSTF is down;
+* BLK = BN through two inverters falls as BN passes V_M: T_b ~ C_BN (VDD - V_M) / 0.5 uA.
+xbkp BN OPN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1    $ holds BN at VDD against the 0.5 uA sink while RSTF is up
 xbks BN VN VSS VSS sg13_hv_nmos w=1u l=4u ng=1          $ starved fall, 0.5 uA: half a unit of xmnd, as xdls
-xcbk BN VSS cap_cmim w=4u l=4u                           $ 25 fF beside about 9 fF of gates: T_b about 100 ns after RSTF at tt
+xcbk BN VSS cap_cmim w=3.6u l=3.6u                       $ 20 fF beside about 9 fF of gates: T_b 102 ns at tt, 4x the wrong comparator's release (20-28 ns, +-20 uA)
 xbin BNB BN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       $ trip at about VDD/2 (PMOS 3x); L 1 um limits crowbar current on the slow ramp
 xbip BNB BN VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
 xbon BLK BNB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ drives the two set gates' BLK inputs
