@@ -3,8 +3,11 @@
 * discharges the MOS capacitor C_H on node X from VDD; X stays above 1.5 V, so C_H (NMOS gate
 * on X, channel on VSS) is in strong inversion over its whole ramp (review DR6). Inverter INVX trips
 * at about VDD/2 and resets the latches: T_r ~ C_H (VDD - V_M) / I_OS + half of RST's fall.
-* Re-arming waits until RSTF has fallen (RST fully down + about 20 ns); a comparator still high then
-* sets the latch again: overload saturates the rate at about 1/(T_r + 120 ns), never locks up (DR1).
+* Re-arming waits until RSTF has fallen (RST fully down + about 20 ns). A comparator that was low
+* at some moment after RST went down sets its latch as it rises; one that stayed high through the
+* reset (its level held from AMP tied to SUM) sets it only after the blanking time T_b, about 100 ns
+* after RSTF: level-armed, it never locks up (DR1), and in an overload only the right sign fires
+* (review R6), one pulse each T_r + 90 ns or so (0.34 us at tt).
 * RST: fast rise, falling edge starved by an NMOS mirror of IT (1 uA into about 30 fF, DR3).
 * RSTB: the complement of RSTF, fast: it rises as the finisher opens (hokdet_rstsw needs that).
 * RSTF: rises with RST, falls about 20 ns after RST is down (low-threshold sense + starved delay).
@@ -12,7 +15,7 @@
 * (about 2.6 V tt, 2.35-2.85 V over corners) and VDD has stopped rising (below about 0.2 V/us);
 * then BV, charged from I_REF, releases it about 0.12 us later (review DR1).
 * Supply current: IT diode 1 uA + NMOS-side diode 1 uA + POR level detector 0.5 uA static; I_OS
-* 1 uA only during a pulse.
+* 1 uA only during a pulse, the blanking's 0.5 uA only while RSTF is up.
 * IT: hokdet_bias sinks 1 uA from IT; a PMOS diode to VDD holds it (docs/interfaces.md).
 .subckt hokdet_oneshot VDD VSS CUP CDN IT RST RSTB RSTF UP DN
 * ================= bias =================
@@ -60,13 +63,33 @@ xmcp VSS BV VSS VSS sg13_hv_nmos w=4u l=4u ng=1      $ C_P, about 70 fF: 1 uA ta
 xipn POR BV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1    $ POR = not BV
 xipp POR BV VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
 * ================= UP latch (NOR latch, reset-dominant) =================
+* Set: SETU = CUP & !RSTF & !(BLK & !LU). While the reset holds AMP to SUM the comparators' levels
+* mean nothing (in an overload SUM, and AMP with it, sits past the other sign's threshold). A CUP
+* that was low at some moment after RSTF fell (flag LU) sets the latch as it rises: the comparator
+* whose level is true once the loop is open fires with no added delay, and normal pulses never wait. A CUP that stayed high through the reset sets it only once BLK has
+* fallen, T_b after RSTF (AMP's recovery with the loop open and the comparator's delay): level-
+* armed, it fires again after each reset while CUP stays high (DR1).
 xicun CUPB CUP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ minimum gates: logic loads of a few fF
 xicup CUPB CUP VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-* SETU = NOR(CUPB, RSTF): CUP high and RST down for 20 ns
+* LU: NAND latch LUB = NAND(OPN, LU), LU = NAND(LUB, CUP): LUB held high while OPN is low (RSTF
+* up), then cleared by CUP low
+xlbn1 LUB OPN LB1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1    $ minimum logic: the flag drives one gate pair
+xlbn2 LB1 LU VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xlbp1 LUB OPN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
+xlbp2 LUB LU VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xlun1 LU LUB LU1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xlun2 LU1 CUP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xlup1 LU LUB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xlup2 LU CUP VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+* SETU = NOR(CUPB, RSTF, BLK & LUB); xsun2 and xsup2 (RSTF) are as they were, so RSTF keeps its load
 xsun1 SETU CUPB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xsun2 SETU RSTF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xsup1 SETU CUPB SU1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xsun3 SETU BLK SUB VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsun4 SUB LUB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsup1 SU2 CUPB SU1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xsup2 SU1 RSTF VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xsup3 SETU BLK SU2 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xsup4 SETU LUB SU2 VDD sg13_hv_pmos w=2u l=0.4u ng=1
 * PUB = NOR(SETU, PU)
 xbun1 PUB SETU VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xbun2 PUB PU VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -82,10 +105,22 @@ xpup3 PU2 POR VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1
 * ================= DN latch, the same =================
 xicdn CDNB CDN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xicdp CDNB CDN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xldbn1 LDB OPN DB1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xldbn2 DB1 LD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xldbp1 LDB OPN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
+xldbp2 LDB LD VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xldn1 LD LDB LD1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xldn2 LD1 CDN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xldp1 LD LDB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xldp2 LD CDN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xsdn1 SETD CDNB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xsdn2 SETD RSTF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xsdp1 SETD CDNB SD1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xsdn3 SETD BLK SDB VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsdn4 SDB LDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsdp1 SD2 CDNB SD1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xsdp2 SD1 RSTF VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xsdp3 SETD BLK SD2 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xsdp4 SETD LDB SD2 VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xbdn1 PDB SETD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xbdn2 PDB PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xbdp1 PDB SETD BD1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
@@ -123,6 +158,21 @@ xfbn DLB DL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xfbp DLB DL VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xffn RSTF DLB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ RSTF driver: a minimum NMOS gate and its route
 xffp RSTF DLB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+* ================= OPN and BLK: the loop is open; blanking =================
+* OPN = not RSTF through a minimum inverter: about 1 fF more on RSTF, which moved the pedestal by
+* under 0.01 mV (bench pedestal's deck, tt, 3.0 V). HL, DL and DLB take no new gate: 5 fF more on HL
+* lengthened RSTF's lag by 3 ns and moved the pedestal by 0.4 mV in the same deck.
+xopn OPN RSTF VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1  $ least gate on RSTF; OPN drives about 5 fF: rise in about 1 ns
+xopp OPN RSTF VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1
+* BN is held at VDD while OPN is low (RSTF up) and discharged by 0.5 uA from I_REF once RSTF is down;
+* BLK = BN through two inverters falls as BN passes V_M: T_b ~ C_BN (VDD - V_M) / 0.5 uA.
+xbkp BN OPN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1    $ holds BN at VDD against the 0.5 uA sink while RSTF is up
+xbks BN VN VSS VSS sg13_hv_nmos w=1u l=4u ng=1          $ starved fall, 0.5 uA: half a unit of xmnd, as xdls
+xcbk BN VSS cap_cmim w=3.6u l=3.6u                       $ 20 fF beside about 9 fF of gates: T_b 102 ns at tt, 4x the wrong comparator's release (20-28 ns, +-20 uA)
+xbin BNB BN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       $ trip at about VDD/2 (PMOS 3x); L 1 um limits crowbar current on the slow ramp
+xbip BNB BN VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
+xbon BLK BNB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ drives the two set gates' BLK inputs
+xbop BLK BNB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 * ================= RSTB = not RSTF, fast =================
 * The reset gate's SUM dummy and PMOS half (gates on RSTB) must turn the other way as the finisher
 * opens, not while the loop is still closed (hokdet_rstsw): RSTB is RSTF inverted, one gate later,
