@@ -143,3 +143,17 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   in stages 2 and 3, a 6 uA tail in 3 fingers, a 15:13 finger ratio: sigma 0.59 to 0.71 mV over 10
   samples at each corner (bench comp, 23 December), every comparator row met. Its input pair now
   puts 0.54 and 0.62 pF of gate on AMP (0.11 pF before), which the channel benches carry.
+- An overload counted the wrong sign (review R6): at +-20 uA the OTA cannot hold SUM, AMP (tied to
+  SUM by the reset gate) sat past the other threshold, and the stale comparator level set the wrong
+  latch the moment RSTF fell. Fix: a latch sets at once only for a comparator seen low after RSTF
+  fell, otherwise only after a blanking time of about 100 ns starved from I_REF; the wrong
+  comparator goes low 15 to 28 ns after RSTF (overload bench at four corners, 23 December). A
+  first cut took the re-arm logic from HL: about 5 fF more on HL lengthened RSTF's lag by 3 ns and
+  moved the pedestal by -0.42 mV at tt, 3.0 V; taken from RSTF through a minimum inverter instead.
+- Not mended: at -40 uA the channel still fires DN pulses during the overload (development decks:
+  4 at tt, 2 at ss_cold). SUM is pulled to about -0.8 V, the junction clamp, and the open reset
+  gate's main NMOS and finisher (gates at 0 V) then see about 0.8 V of gate drive and tie AMP to SUM
+  with the loop open, so AMP never climbs past VL. A fix needs the core (a clamp on SUM, weighed
+  against its leakage); it stands in signoff/pending.
+- The one-shot's load file gave the finisher 0.67/0.45 um while the reset gate drew 0.64/0.45 (review
+  R7); it now follows the reset gate's devices, the PMOS dummy included.
