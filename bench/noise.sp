@@ -21,14 +21,13 @@ noise: input-referred noise of the core with the 1 pF detector: integrating nois
 *   pair in common mode and misses most of its gate capacitance.)
 * C2 is taken at the corner from a bench replica of the array's unit (same cap_cmim, 8.11 x 8.11 um).
 * irn_e = sqrt(ota_e^2 + reset_e^2). ktc_e, sqrt(k T C_SUM)/q, is printed beside reset_e for scale.
-* Operating point while integrating: V_amp = V_SUM + 10 GOhm * I_SUM, and the simulator resolves the
-* summing node's current to about 5 fA only (rounding of the currents of the devices on SUM), so V_amp
-* carries about +-50 uV of numerical scatter from one Newton iteration to the next (a DC sweep of the
-* resistor at tt, extracted core: 5 to 20 GOhm). The default node tolerance (reltol * 1 V + 1 uV, about
-* 0.1 mV on V_amp) sits at that scatter, so the operating point converged or not by chance (tt on one
-* extraction, other corners on others). While integrating, the node tolerance vntol is 1 mV (the ac
-* and noise runs compute the point again, with it): V_amp is then found to within the scatter, far
-* inside the 5 mV check. The reset state goes back to the default tolerance.
+* Operating point while integrating: through the 10 GOhm path alone, V_amp = V_SUM + 10 GOhm * I_SUM,
+* and the simulator resolves the summing node's current to about 5 fA, so V_amp carries about +-50 uV
+* of numerical scatter; with the matched comparator on AMP the point converged or not by chance at
+* one corner or another (design failures). A 1e9 H bench inductor in parallel with the resistor
+* gives the operating point a DC path of 0 Ohm (the point is then the reset state's, V_amp = V_SUM),
+* while at 1 kHz, the lowest frequency of every AC and noise run, its 6.3 TOhm is 600 times the
+* resistor's 10 GOhm: the AC and noise runs see the resistor. It is ideal and makes no noise.
 .include $ROOT/spice/hokdet_core.spice
 .include $ROOT/spice/hokdet_comp.spice
 vvdd vdd 0 {vdd}
@@ -62,6 +61,8 @@ iin 0 sum dc 0 ac 1
 xcore vdd 0 vref sum amp amp rst rstb rstf ib hokdet_core
 * DC path FB to SUM, noiseless (review DR7)
 rdc amp sum 10G noisy=0
+* DC-only path for the operating point (see above)
+ldc amp sum 1e9
 xcup vdd 0 amp vh cup ibu hokdet_comp
 xcdn vdd 0 vl amp cdn ibd hokdet_comp
 * C_SUM replica (see above): its own bias, every node held by ideal bench sources, so it adds no
@@ -85,8 +86,6 @@ unset sqrnoise
 * 1e16 Ohm from every node to ground (0.1 fA at 1 V, 0.001 mV at V_amp through 10 GOhm, noise
 * negligible), in both states.
 option rshunt=1e16
-* integrating: node tolerance 1 mV (see the header) for this op and the ac and noise runs' own
-option vntol=1e-3
 op
 let dv = abs(v(amp) - v(vref))
 if dv > 5e-3
@@ -110,8 +109,6 @@ setplot noise2
 let v_amp_uv = 1e6*onoise_total
 * the reset state: the same circuit with the reset gates closed
 setplot const
-* reset: the default node tolerance again
-option vntol=1e-6
 alter vrst dc = $vdd_text
 alter vrstf dc = $vdd_text
 alter vrstb dc = 0

@@ -6,14 +6,13 @@ stb: phase margin of the core's loop, reset closed and reset open (integrating)
 * 2 = current run (checked against an analytic loop: error below 1e-8).
 * DC path while integrating: a noiseless 10 GOhm bench resistor from FB to SUM (review DR7); each
 * state's operating point must put V_amp within 5 mV of VREF, or the deck stops with no figure.
-* Operating point while integrating: V_amp = V_SUM + 10 GOhm * I_SUM, and the simulator resolves the
-* summing node's current to about 5 fA only (rounding of the currents of the devices on SUM), so V_amp
-* carries about +-50 uV of numerical scatter from one Newton iteration to the next (a DC sweep of the
-* resistor at tt, extracted core: 5 to 20 GOhm). The default node tolerance (reltol * 1 V + 1 uV, about
-* 0.1 mV on V_amp) sits at that scatter, so the operating point converged or not by chance (tt on one
-* extraction, other corners on others). While integrating, the node tolerance vntol is 1 mV (each ac
-* run computes the point again, with it): V_amp is then found to within the scatter, far inside the
-* 5 mV check. The reset state keeps the default tolerance.
+* Operating point while integrating: through the 10 GOhm path alone, V_amp = V_SUM + 10 GOhm * I_SUM,
+* and the simulator resolves the summing node's current to about 5 fA, so V_amp carries about +-50 uV
+* of numerical scatter; with the matched comparator on AMP the point converged or not by chance at
+* one corner or another (design failures). A 1e9 H bench inductor in parallel with the resistor
+* gives the operating point a DC path of 0 Ohm (the point is then the reset state's, V_amp = V_SUM),
+* while at 1 kHz, the lowest frequency of every AC and noise run, its 6.3 TOhm is 600 times the
+* resistor's 10 GOhm: the AC and noise runs see the resistor. It is ideal and makes no noise.
 * pm = 180 + phase(T) at |T| = 1 (phase unwrapped, 0 at DC); the loop must cross unity once, falling.
 .include $ROOT/spice/hokdet_core.spice
 .include $ROOT/spice/hokdet_comp.spice
@@ -47,6 +46,8 @@ cdet sum 0 1p
 xcore vdd 0 vref sum amp fb rst rstb rstf ib hokdet_core
 * DC path FB to SUM, noiseless (review DR7)
 rdc fb sum 10G noisy=0
+* DC-only path for the operating point (see above)
+ldc fb sum 1e9
 * loop break: Tian's probe
 vpr amp fb dc 0 ac 1
 ipr 0 amp dc 0 ac 0
@@ -74,8 +75,6 @@ let vdd_now = op1.v(vdd)
 alter vrst dc = 0
 alter vrstb dc = $&vdd_now
 alter vrstf dc = 0
-* integrating: node tolerance 1 mV (see the header) for this op and the two ac runs' own
-option vntol=1e-3
 op
 let dv = abs(v(amp) - v(vref))
 if dv > 5e-3
