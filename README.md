@@ -79,21 +79,7 @@ From `signoff run signoff/hokdet.toml, 22 December 2026 from 23:55, 39 minutes o
 <!-- end of results -->
 
 Notes on the table (written by hand, not generated):
-- testmode, testmode_mc: not measured in CI. A run (64 packets of each sign, 64 resets, the
-  sequencer co-simulated) takes over half an hour of one core, past the bench's 10-minute limit.
-  At tt, ngspice on the tt deck that `signoff sim signoff/hokdet.toml testmode --corner tt` wrote on 22 December at 23:55, run outside signoff's time limit (38 minutes of one core): 32 pulses in each test (64 packets with POL = 1 and
-  with POL = 0), equal to the UP and DN pulses counted on the analog side, the sequencer's pass flag
-  set in both: pulses = 32 (28 to 36). No other corner or sample was run to its end.
-- inj_step, inj_step_mc: after the run above, the inj bench's bias came from hokdet_bias (it had an
-  ideal 2 uA sink) and its operating point got the stb deck's 1e16 Ohm shunts, after one sample had
-  failed its operating point. `signoff sim signoff/hokdet.toml inj --corner tt,ss_cold,ss_hot,ff_hot`
-  (23 December) then gave inj_step 101.83 to 102.50 mV over the corners, and 101.35 to 103.65 mV over
-  ten samples at each corner: ff_hot sample 1 (103.65 mV) misses 103.5, as signoff/pending says.
-- noise, pm_reset, pm_integrate, ota_*: after the run above, the stb, noise and ota benches also took
-  their bias from hokdet_bias (they had ideal current sinks). `signoff sim signoff/hokdet.toml stb
-  noise ota --corner tt,ss_cold,ss_hot,ff_hot` (23 December) then gave noise 807 to 906 e- (the
-  bias mirror's noise now reaches the OTA), pm_reset 64.9 to 66.2 deg, pm_integrate 78.3 to 80.3 deg,
-  OTA gain 86.5 to 89.6 dB, offset 0.014 to 0.043 mV, current 37.9 to 38.1 uA: all met.
+- RUN_NOTES
 
 ## Use
 
@@ -101,39 +87,57 @@ Notes on the table (written by hand, not generated):
     make sim CORNER=ss TEMP=70
     make testmode N=64        # the self-test bench, sequencer co-simulated (N packets of each sign)
     make tables               # gm/ID and delay tables that the sizes cite (tables/*.csv, generated)
-    make test                 # what CI runs: the make checks and `signoff run signoff/hokdet.toml`
+    make layout               # the core's GDS from layout/hokdet_core.py, its DRC, LVS and C-only extraction
+    make layout-png           # docs/core_layout.png from that GDS
+    make crossings            # each block's shortest bench at the crossing corners (outside CI)
+    make test                 # what CI runs: the make checks, then `signoff run` whole on
+                              # signoff/core.toml and signoff/hokdet.toml
 
 CORNER is a process (tt, ss, ff) taken at TEMP on the configuration's corner of that process nearest
 in temperature, or a corner by name (tt, ss_cold, ss_hot, ff_hot); anything else stops make with the
 list. `make test` needs `signoff`, the sign-off command installed on the project's machines (with
-ngspice 45, Icarus Verilog and the IHP SG13G2 kit under $PDK_ROOT). Its last line is the verdict:
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+ngspice 45, Icarus Verilog, Magic, Netgen, KLayout and the IHP SG13G2 kit under $PDK_ROOT), and
+gdstk from PyPI for the layout script (.ci/run installs it). Its last line is the verdict: only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, the project's one list of what is not met or not built yet, which CI prints first.
 
 ## What the figures rest on
 
-- Every block is the kit's sg13_hv_nmos and sg13_hv_pmos, cap_cmim and, for estimated wire loads on
-  SUM, AMP, FB, the comparator inputs and the one-shot's outputs, the kit's cparasitic. The kit's
-  MOS subcircuits compute junction areas and perimeters from w when none are given (its model file
-  sets as, ad, ps and pd from w, z1 and z2); an off 1 um NMOS drain at 1 V shows 1.0 fA at 27 C and
-  3.0 fA at 70 C of junction leakage in this kit's models (a check run while writing the leak bench).
+- Every block is the kit's sg13_hv_nmos and sg13_hv_pmos, cap_cmim and rppd (the comparator's
+  loads). The core (OTA, reset gate, 3x3 capacitor array) is drawn by layout/hokdet_core.py from
+  the kit's PCells (docs/core_layout.png); it is DRC-clean in the kit's KLayout deck, matches its
+  schematic in Magic and Netgen, and every bench that instantiates it simulates Magic's C-only
+  extraction (signoff/core.toml). The other blocks are schematics with the kit's cparasitic as
+  estimated wire loads (the AMP route to the comparators, the comparator inputs, the one-shot's
+  outputs). The kit's MOS subcircuits compute junction areas from w when none are given.
 - Channel benches start from a real power-up: every node at 0 V with VDD, the references (1 kOhm
-  and 10 nF, a DAC output) already at their levels, VDD, DVDD and I_REF ramping. Inputs have real
-  source impedances and edges; each block drives its real next stage.
-- Noise is an estimate from .noise plus the reset's kTC (ngspice has no periodic noise analysis and
-  its devices are silent in transient).
-- Solver settings for every bench are in signoff/hokdet.toml with their reasons.
-- A whole `signoff run` took 39 minutes on 8 cores (22 December). The self-test bench (128 packets
-  and 64 resets on the whole channel, the sequencer co-simulated) costs over half an hour of one core
-  a run, so its fourteen runs (four corners, ten samples) stop at the bench's 10-minute limit in CI and
-  its rows stand in signoff/pending (see the notes under the results).
+  and 10 nF, a DAC output) already at their levels, VDD, DVDD and I_REF ramping; the startup bench
+  also ramps the references with VDD. Inputs have real source impedances and edges; each block
+  drives its real next stage. The sequencer's 10 MHz clock is made in the event domain, since it
+  reaches only the co-simulated RTL.
+- Noise is an estimate from two .noise runs: the integrating state at V_amp times C2, and the reset
+  state at SUM times C_SUM (the reset term: the reset gates' kTC and the OTA's noise, frozen when the
+  reset opens), added in quadrature. ngspice has no periodic noise analysis and its devices are
+  silent in transient, so it is an estimate and says so.
+- Solver settings for every bench are in signoff/hokdet.toml with their reasons; the stb and noise
+  decks set a 1 mV node tolerance for the integrating state's operating point (design failures).
+- The self-test bench (128 packets and 64 resets on the whole channel, the sequencer co-simulated)
+  costs about 22 minutes of one core a run (21.7 minutes at tt, 23 December). Three recorded
+  attempts to bring it to 8 minutes (docs/failures.md) did not reach it, so its limit is 30 minutes
+  and CI takes longer: its fourteen runs (four corners, ten samples) are most of CI's time.
+- CI_TIME
 
 ## Layout of the repository
 
 - spice/: one block a file, hand-written SPICE with the reason for each size beside its device;
   hokdet_core and hokdet_channel join them. Block ports and levels: docs/interfaces.md.
+- layout/: the core's layout script (gdstk over the kit's PCells) and its picture's script.
 - rtl/: the self-test sequencer. bench/: plain ngspice decks, one for each bench of signoff/hokdet.toml.
 - tables/: gm/ID and delay tables with their generators (generated CSV files).
-- signoff/: the configuration, the copy of the locked limits, and the pending list.
-- docs/: the review table (review.md), design failures (failures.md), block interfaces.
-- tests/: the project's own tests (cases/, fixtures/, faults/).
+- signoff/: the two configurations (hokdet.toml, the channel; core.toml, the drawn core), the copy
+  of the locked limits, and the pending list.
+- crossings/: the crossing corners' configuration and runner (make crossings).
+- docs/: the review table (review.md), design failures (failures.md), block interfaces, the
+  comparator's trip window (comparator.md), the crossings table (crossings.md), the core's layout
+  picture.
+- tests/: the project's own tests (cases/, fixtures/, faults/: the planted faults' patches).

@@ -157,3 +157,12 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   against its leakage); it stands in signoff/pending.
 - The one-shot's load file gave the finisher 0.67/0.45 um while the reset gate drew 0.64/0.45 (review
   R7); it now follows the reset gate's devices, the PMOS dummy included.
+- With the matched comparator on AMP the stb deck's integrating operating point failed again at tt
+  and ff_hot (V_amp 1.84 V, VREF 0.84 V from the transient fallback), with the 1 mV node tolerance
+  in force; rshunt 1e15 Ohm converged at tt, 1e14 moved V_amp by 2.3 mV, none and 1e17 failed: a
+  point found by chance. Fix: a 1e9 H bench inductor beside the 10 GOhm resistor, a 0 Ohm DC path
+  for the operating point that at 1 kHz (the lowest frequency of every AC and noise run) is 600
+  times the resistor's impedance; the node tolerance went back to the default. pm_integrate moved
+  by 0.04 deg at tt and ff_hot against the points that converged with rshunt 1e15 (the operating
+  point's V_amp by 0.35 mV); stb and noise converged at the four corners and in 10 samples at tt and
+  ss_hot (23 December).
