@@ -1,7 +1,14 @@
 # hokdet_comp: the trip shift's window under mismatch
 
+Status (23 December): the matched comparator whose figures stand below (resistor-loaded, about
+250 um2 of input pair) met the window, but its 0.54 and 0.62 pF of input gate on AMP broke the
+channel's rate at 50 nA and its pedestal (docs/failures.md), and it was withdrawn. The comparator in
+spice/hokdet_comp.spice is the one before it, whose trip sigma is about 2.7 mV; row comp_shift_mc
+holds it to the window below and stands in signoff/pending until a matched comparator with a small
+input capacitance replaces it. The window's derivation holds for any comparator.
+
 The comparator trips delta inside its threshold (VH - delta for comp_up, VL + delta for comp_dn),
-delta = 7 mV nominal, set by the input pair's 15/13 finger ratio. Row comp_shift holds the nominal
+delta = 7 mV nominal, set by the input pair's finger ratio (10/9 in the comparator that stands). Row comp_shift holds the nominal
 delta to 5.5-8.5 mV at each corner. Row comp_shift_mc holds each mismatch sample (10 at each of
 four corners) to the window below: what the self-test and the charge band allow one comparator.
 
@@ -36,7 +43,7 @@ The most is ss_cold's 21.73 fC at 7.05 mV: 5.8 % below 23 fC, so delta may fall 
 delta of each sample at least 3 mV (2.75 rounded up) and at most 15 mV (15.5 rounded down, for the
 rest of the channel's mismatch in the same band): row comp_shift_mc, min 3, max 15.
 
-## Figures (bench comp, signoff sim, 23 December 2026, on the schematic)
+## Figures of the withdrawn matched comparator (bench comp, signoff sim, 23 December 2026, on the schematic)
 
 `signoff sim signoff/hokdet.toml comp --corner tt,ss_cold,ss_hot,ff_hot --samples 10 --out /work/runs/comp-mc2 -j 2`:
 

@@ -166,3 +166,23 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   by 0.04 deg at tt and ff_hot against the points that converged with rshunt 1e15 (the operating
   point's V_amp by 0.35 mV); stb and noise converged at the four corners and in 10 samples at tt and
   ss_hot (23 December).
+- With the matched comparator, the one-shot's re-arm logic and the extracted core in the channel, a
+  self-test run no longer fits the bench's 30-minute limit: in the full run of 23 December (.ci/run
+  on a fresh clone, 8 runs at a time on 8 cores) the four corners' runs were stopped at 30 minutes
+  unfinished, and the ten samples' too. The blocks added about 15 % more devices (the comparator's
+  cascodes and degeneration, its rppd loads, the blanking logic) and slower internal nodes. Not
+  mended within this landing: the rows stand in signoff/pending. Ways not yet tried: the two signs in
+  two simulations run side by side (a command bench), and a larger largest step for the quiet time
+  between packets.
+- The matched comparator broke the channel and was withdrawn (review R1 stays open). Its input pair
+  (about 250 um2 a side, for a trip sigma of 0.59 to 0.71 mV) put 0.54 and 0.62 pF of gate on AMP,
+  about 1.2 pF for the two comparators against 0.22 pF before. In the full run of 23 December
+  (.ci/run on a fresh clone of commit e78b504, extracted core): rate_50n fell to 1.12 to 1.19 MHz
+  (limit 1.2; 1.325 MHz or more before) and reset_settle rose to 67 to 87 ns, as the integrating
+  loop's crossover fell to 1.6 to 2.6 MHz and V_amp's ramp lagged; the pedestal rose to 3.4 to
+  16.9 mV (limit 1), since the finisher's charge now splits toward the large AMP side and the
+  reset gate's cancellation, fitted with the small load, no longer holds; q_per_pulse reached
+  22.6 fC at ss_hot. Cause: the comparator's matching was bought with input area, which the channel
+  sees as load on AMP and on the charge split. Fix still to find: a comparator matched in its later
+  stages with a small input pair (or an input buffer), sized against AMP's load budget, then the
+  reset gate refitted. The comparator before it (trip sigma about 2.7 mV) stands meanwhile.

@@ -1,24 +1,34 @@
 # hokdet review table
 
-One row for each finding of the design review of the plan (DR1 to DR9) and for each case of the
-second review of the plan (SR1, SR2), each with the test or run that covers it and its latest
-result. Results name the run that made them; "schematic" means the blocks' hand-written netlists
-with estimated wire loads. Where the covering part is not built, the row says so, and the item
-stands in signoff/pending.
+One row for each finding of the design review of the plan (DR1 to DR9), each case of the second
+review of the plan (SR1, SR2) and each finding of the review of the first landing (R1 to R7), with
+the test or run that covers it and its latest result. Results name the run that made them. "The
+full run of 23 December" is `.ci/run` on a fresh clone of commit e78b504 (the core drawn and
+extracted, the matched comparator since withdrawn); figures of benches without a comparator (ota,
+tr, ls, inj) hold for the tree as it stands, and the others are quoted from the runs named beside
+them. Where the covering part is not built or the finding is not mended, the row says so, and the
+item stands in signoff/pending.
 
 | finding | what it guards | test or run | latest result |
 |---|---|---|---|
-| DR1 one-shot locks up after power-up or overload | power-on reset; level-armed re-fire | rows startup (bench startup: SUM from 0 V, latches started each way), overload_recovery (bench overload: +-20 uA for 5 us, then +-1 nA), refire (bench tr: CUP held 1.6 us) | met at all four corners in the full run of 22 December (signoff run, schematic): startup 0.59 to 0.87 us (limit 20), with the power-on reset holding RST until VDD is up and no longer rising; overload_recovery 2 pulses at each corner (at least 2); refire 5 to 6 fires |
-| DR2 self-test sits on its threshold | comparators' designed inward shift, test at 0.2 V | rows testmode, testmode_mc (bench testmode); comp_shift (bench comp) | comp_shift 7.05 to 8.25 mV at the four corners (full run of 22 December (signoff run, schematic)); testmode and testmode_mc not measured in CI (a run exceeds the bench's 10-minute limit), pending; outside CI, ngspice on the tt deck that signoff sim signoff/hokdet.toml testmode --corner tt wrote on 22 December at 23:55, run outside signoff's time limit (38 minutes of one core): 32 pulses in each test, equal to the analog count |
-| DR3 reset gate's charge injection | slow RST fall, finisher, PMOS half in an n-well at VREF, SUM dummy | rows pedestal (bench pedestal at VDD 3.0 and 3.6 V, every corner), rst_fall and rstf_lag (bench tr), q_per_pulse | pedestal 0.12 to 0.84 mV over four corners at 3.0 and 3.6 V, against the settled reset level; rst_fall 91 to 105 ns; rstf_lag 14 to 29 ns; q_per_pulse 17.72 to 21.73 fC (full run of 22 December (signoff run, schematic)). Margin under mismatch is about one sigma at the worst corners (six seeds on an earlier sizing) |
-| DR4 one-sided charge budget | signed charge budget per corner and sign; T_d at both ramps | rows q_per_pulse at four corners (bench q1n), comp_delay_fast and comp_delay_slow (bench comp); the model bench that prints each term is not built yet | q_per_pulse 17.72 fC (ff_hot) to 21.73 fC (ss_cold), 19.62 fC at tt, under mismatch 18.95 to 21.11 fC; comp_delay_fast 21.0 to 23.5 ns, comp_delay_slow 53.5 to 70.3 ns (full run of 22 December (signoff run, schematic)); the model bench is not built (pending) |
-| DR5 reset_settle not measurable as written | settling taken per reset, before RST falls; R_on <= 10 kOhm; OTA offset <= 0.3 mV | row reset_settle (bench i50, as defined, worst over resets and signs); ota_offset (bench ota) | reset_settle 17.8 to 23.0 ns over four corners (limit 300); ota_offset 0.014 to 0.043 mV (full run of 22 December (signoff run, schematic)); R_on of the main gate 5.8 kOhm (ss, 0 C) and 8.1 kOhm (ss, 70 C) from the core's own DC runs |
-| DR6 T_r spreads about +-25 % | C_H in inversion; 1 GOhm I_REF source | row t_reset (bench tr) at every corner; rate_50n (bench i50) | t_reset 230 to 287 ns over four corners (190 to 310); rate_50n 1.325 to 1.333 MHz (full run of 22 December (signoff run, schematic)) |
-| DR7 integrating benches had no operating point | 10 GOhm noiseless DC path; V_amp within 5 mV of VREF or the deck fails | the stb and noise decks' own check | both decks ran at four corners with the check in force and printed their figures, biased by hokdet_bias: pm_reset 64.9 to 66.2 deg, pm_integrate 78.3 to 80.3 deg, noise 807 to 906 e- (signoff sim stb noise ota at four corners, 23 December, schematic) |
-| DR8 leakage budget equalled the reading floor | SUM's diffusions minimal; PMOS half in an n-well at VREF | rows sum_leak_typ, sum_leak_hot, sum_leak_gmin (bench leak); the model's leakage block run is not built yet | SUM leakage 6.6 fA at tt, 6.4 fA at ss_hot, 5.1 fA at ff_hot; gmin's part under 1e-5 fA (full run of 22 December (signoff run, schematic)); the kit's models do show junction leakage (an off 1 um drain at 1 V: 1.0 fA at 27 C, 3.0 fA at 70 C); the model's leakage block run is not built |
-| DR9 up-shifter's hardest supply pair never run | lsup sized for DVDD 1.08 V against VDD 3.6 V | row ls_up_delay (bench ls) at ff_hot (DVDD 1.08 V, VDD 3.6 V); testmode at ff_hot; the sf and fs crossings are not run yet | ls_up_delay 3.55 to 4.74 ns over four corners, 3.67 ns at ff_hot (DVDD 1.08 V, VDD 3.6 V) (full run of 22 December (signoff run, schematic)); the shifters alone were also run at sf and fs crossings outside the benches (at most 4.4 ns); testmode at ff_hot not measured in CI |
-| SR1 self-test margin omits the injector's 3 % | C_inj drawn 2 % above C2/10; each packet's step held to 100.5-103.5 mV | rows inj_step (bench inj, every corner), inj_step_mc (10 seeds at tt) | C_inj drawn 10.27 fF (2 % above C2/10); inj_step 101.83 to 102.50 mV over the four corners; inj_step_mc 101.35 to 103.65 mV over ten samples at each corner, ff_hot sample 1 (103.65 mV) outside: pending (signoff sim inj at four corners, 23 December) |
-| SR2 no gating row holds SUM leakage for 1 pA | a gating leakage row, injector included, gmin shown negligible | rows sum_leak_hot (ss_hot, ff_hot), sum_leak_typ (tt), sum_leak_gmin (bench leak) | the rows exist and are met: 6.4 fA (ss_hot) and 5.1 fA (ff_hot) against 100 fA, 6.6 fA at tt against 20 fA, gmin's share under 1e-5 fA (full run of 22 December (signoff run, schematic)) |
+| DR1 one-shot locks up after power-up or overload | power-on reset; level-armed re-fire | rows startup and startup_refs (bench startup: SUM from 0 V, latches started each way, references ramped with VDD), overload_recovery (bench overload), refire (bench tr) | startup 0.60 to 0.87 us, startup_refs 0 us (the last reset falls before the references settle), refire 4 to 5 fires at the four corners (full run of 23 December); overload_recovery 2 pulses at each corner (signoff sim tr overload, four corners, 23 December, the comparator that stands, schematic core) |
+| DR2 self-test sits on its threshold | comparators' designed inward shift, test at 0.2 V | rows testmode, testmode_mc (bench testmode); comp_shift, comp_shift_mc (bench comp) | comp_shift 7.05 to 8.25 mV (signoff sim comp, four corners, 23 December); testmode: 32 pulses at tt and at ff_hot with the blocks before the matched comparator (signoff sim testmode, 23 December, 24 minutes wall at tt); not yet run to its end in a full run with the final blocks (the full run of 23 December stopped every run at 30 minutes with the matched comparator) |
+| DR3 reset gate's charge injection | slow RST fall, finisher; each switch's dummy of the same device on the complementary edge | rows pedestal, pedestal_mc (bench pedestal, both supply ends, every corner), rst_fall and rstf_lag (bench tr), q_per_pulse | pedestal on the extracted core -0.42 to +0.13 mV (signed) with a finisher 5 nm narrower, 0.035 to 0.299 mV (magnitude) with 0.595 um (signoff sim pedestal, four corners, both supply ends, 23 December, before the one-shot's re-arm change, which moved it by under 0.02 mV in that change's own run); under mismatch at most 0.645 mV over 80 runs (ff_hot, 3.0 V, sample 5) (signoff sim pedestal --samples 10, 23 December, extracted core, the comparator that stands); rst_fall 91 to 105 ns; rstf_lag 13.8 to 28.5 ns (full run of 23 December) |
+| DR4 one-sided charge budget | signed charge budget per corner and sign; T_d at both ramps | rows q_per_pulse, q_per_pulse_mc, q_per_pulse_mc_corners (bench q1n), comp_delay_fast and comp_delay_slow (bench comp); the model bench that prints each term is not built yet | q_per_pulse 19.76 fC at tt on the extracted core, 18.67 to 20.73 fC over 10 samples (signoff sim q1n, 23 December, the comparator that stands); ss_cold and ff_hot under mismatch: see the closing run named in README; comp_delay_fast 21.0 to 23.5 ns, comp_delay_slow 53.5 to 70.3 ns (signoff sim comp, four corners, 23 December); the model bench is not built (pending) |
+| DR5 reset_settle not measurable as written | settling taken per reset, before RST falls; R_on <= 10 kOhm; OTA offset <= 0.3 mV | row reset_settle (bench i50, as defined); ota_offset (bench ota) | reset_settle 20.9 to 23.8 ns at tt and ff_hot, rate_50n 1.308 to 1.320 MHz (signoff sim i50 --corner tt,ff_hot, 23 December, extracted core, the comparator that stands); ota_offset 0.014 to 0.043 mV (full run of 23 December; the ota bench simulates the OTA's schematic) |
+| DR6 T_r spreads about +-25 % | C_H in inversion; 1 GOhm I_REF source | row t_reset (bench tr) at every corner; rate_50n (bench i50) | t_reset 228 to 285 ns at the four corners (full run of 23 December), 225 to 292 ns at the eight crossings (make crossings, partial, 23 December); rate_50n as in DR5 |
+| DR7 integrating benches had no operating point | 10 GOhm noiseless DC path; V_amp within 5 mV of VREF or the deck fails | the stb and noise decks' own check; a 1e9 H bench inductor beside the resistor gives the operating point its DC path | both decks converge at the four corners and in 10 samples at tt and ss_hot: pm_reset 59.98 to 61.72 deg, pm_integrate 74.29 to 76.94 deg, noise 1249 to 1408 e- (signoff sim stb noise --samples 10 at four corners, 23 December, extracted core, the comparator that stands); the inj deck's operating point still fails in some corners and samples (pending) |
+| DR8 leakage budget equalled the reading floor | SUM's diffusions minimal; PMOS devices in an n-well at VREF | rows sum_leak_typ, sum_leak_hot, sum_leak_gross_typ, sum_leak_gross_hot, sum_leak_gmin (bench leak) | on the extracted core 12.2 fA at tt, 35.5 fA at ss_hot, 33.0 fA at ff_hot (signoff sim leak, 23 December, before the PMOS dummy); Magic gives the SUM dummy (source equal to drain) all of SUM's Metal1 as its junction, an extraction artefact that adds about 3.5 fA at tt and 14 fA at ss_hot; the model's leakage block run is not built |
+| DR9 up-shifter's hardest supply pair never run | lsup sized for DVDD 1.08 V against VDD 3.6 V | row ls_up_delay (bench ls) at ff_hot; testmode at ff_hot; crossings sf and fs at both supply pairs | ls_up_delay 3.55 to 4.74 ns over the four corners (full run of 23 December); testmode at ff_hot 32 pulses (signoff sim testmode, 23 December, before the matched comparator); the ls bench ran at the eight crossings without an error (make crossings, partial) |
+| SR1 self-test margin omits the injector's 3 % | C_inj drawn 2 % above C2/10; each packet's step held to 100.5-103.5 mV | rows inj_step, inj_step_mc (bench inj) | on the extracted core the step is 100.1 to 101.5 mV where the operating point converged, three samples under 100.5 mV: C2 carries about 1.2 % more from SUM-to-FB wiring; the deck's operating point fails at ss_hot, ff_hot and in six samples (full run of 23 December); pending |
+| SR2 no gating row holds SUM leakage for 1 pA | a gating leakage row, injector included, gmin shown negligible | rows sum_leak_hot, sum_leak_typ, sum_leak_gross_*, sum_leak_gmin (bench leak) | as in DR8; the gross rows add the core's and the injector's magnitudes |
+| R1 comparator's random offset four times its share | trip sigma <= 0.8 mV at every corner | row comp_shift_mc (10 samples at each corner, window 3 to 15 mV derived in docs/comparator.md), q_per_pulse_mc_corners | not mended: a matched comparator reached 0.59 to 0.71 mV but put 1.2 pF on AMP and broke rate_50n (1.12 to 1.19 MHz) and the pedestal (3.4 to 16.9 mV) in the full run of 23 December; it was withdrawn, and the comparator that stands spans -0.65 to 9.15 mV (signoff sim comp --samples 10, four corners, 23 December); pending |
+| R2 self-test not measured in CI | testmode and testmode_mc in CI at every corner | rows testmode, testmode_mc; three recorded attempts (design failures) | the clock now made in the event domain (-18 % of time); default tolerances, KLU and higher gear order did not serve; the limit is 30 minutes; with the matched comparator every run exceeded it; with the blocks that stand, not yet run in a full run |
+| R3 noise estimate leaves out part of SUM | the reset term from a .noise run of the reset state at SUM times C_SUM from a replica core at the operating point | row noise, printing ota_e, reset_e, ktc_e and C_SUM | 1249 to 1408 e- at the four corners, C_SUM 1.63 to 1.65 pF, reset_e 1072 to 1231 e- (signoff sim noise, 23 December, extracted core, the comparator that stands) |
+| R4 pedestal a cancellation with one sigma of margin | dummies of the same devices on the complementary edge (a PMOS dummy for the PMOS half) | row pedestal_mc (10 samples, every corner, both supply ends) | at most 0.645 mV over 80 runs (see DR3) |
+| R5 the supply reaches SUM | a 50 mV VDD step in 10 ns while integrating at 1 nA | rows supply_step_resets, supply_step_period (bench supply, every corner) | no reset fired; periods within 0.24 to 0.38 % (signoff sim supply, four corners, 23 December, schematic core) |
+| R6 an overload counts the wrong sign | re-arm only on a comparator seen low after the reset, else after about 100 ns of blanking | rows overload_wrong, overload_recovery, overload_period (bench overload: +-20 and +-5 uA, both signs, every corner) | 0 wrong-sign pulses, 2 pulses after, period back within 0.12 to 1.26 % (signoff sim overload, four corners, 23 December, schematic core); -40 uA still fires DN pulses (pending) |
+| R7 smaller items | the one-shot's load file; references ramping with VDD; gross leakage; the power-on reset's level; device comments | oneshot_loads.inc follows the reset gate; row startup_refs; rows sum_leak_gross_*; the reset gate's comments hold one reason each, history in design failures | done but for the power-on reset's level margin (2.85 V at ss 0 C), which is listed in signoff/pending |
 
 The second review's cases were checked by the runs named above rather than by reading alone. Case
 SR1 held for the plan (the margin did omit the injector's tolerance; the capacitor is now drawn 2 %
