@@ -23,8 +23,8 @@ noise: input-referred noise of the core with the 1 pF detector: integrating nois
 * irn_e = sqrt(ota_e^2 + reset_e^2). ktc_e, sqrt(k T C_SUM)/q, is printed beside reset_e for scale.
 * Operating point while integrating: through the 10 GOhm path alone, V_amp = V_SUM + 10 GOhm * I_SUM,
 * and the simulator resolves the summing node's current to about 5 fA, so V_amp carries about +-50 uV
-* of numerical scatter; with the matched comparator on AMP the point converged or not by chance at
-* one corner or another (design failures). A 1e9 H bench inductor in parallel with the resistor
+* of numerical scatter; on the extracted core the point converged or not by chance, at one corner or
+* another (design failures). A 1e9 H bench inductor in parallel with the resistor
 * gives the operating point a DC path of 0 Ohm (the point is then the reset state's, V_amp = V_SUM),
 * while at 1 kHz, the lowest frequency of every AC and noise run, its 6.3 TOhm is 600 times the
 * resistor's 10 GOhm: the AC and noise runs see the resistor. It is ideal and makes no noise.
