@@ -14,7 +14,7 @@ item stands in signoff/pending.
 | DR1 one-shot locks up after power-up or overload | power-on reset; level-armed re-fire | rows startup and startup_refs (bench startup: SUM from 0 V, latches started each way, references ramped with VDD), overload_recovery (bench overload), refire (bench tr) | startup 0.60 to 0.87 us, startup_refs 0 us (the last reset falls before the references settle), refire 4 to 5 fires at the four corners (full run of 23 December); overload_recovery 2 pulses at each corner (signoff sim tr overload, four corners, 23 December, the comparator that stands, schematic core) |
 | DR2 self-test sits on its threshold | comparators' designed inward shift, test at 0.2 V | rows testmode, testmode_mc (bench testmode); comp_shift, comp_shift_mc (bench comp) | comp_shift 7.05 to 8.25 mV (signoff sim comp, four corners, 23 December); testmode: 32 pulses at tt and at ff_hot with the blocks before the matched comparator (signoff sim testmode, 23 December, 24 minutes wall at tt); not yet run to its end in a full run with the final blocks (the full run of 23 December stopped every run at 30 minutes with the matched comparator) |
 | DR3 reset gate's charge injection | slow RST fall, finisher; each switch's dummy of the same device on the complementary edge | rows pedestal, pedestal_mc (bench pedestal, both supply ends, every corner), rst_fall and rstf_lag (bench tr), q_per_pulse | pedestal on the extracted core -0.42 to +0.13 mV (signed) with a finisher 5 nm narrower, 0.035 to 0.299 mV (magnitude) with 0.595 um (signoff sim pedestal, four corners, both supply ends, 23 December, before the one-shot's re-arm change, which moved it by under 0.02 mV in that change's own run); under mismatch at most 0.645 mV over 80 runs (ff_hot, 3.0 V, sample 5) (signoff sim pedestal --samples 10, 23 December, extracted core, the comparator that stands); rst_fall 91 to 105 ns; rstf_lag 13.8 to 28.5 ns (full run of 23 December) |
-| DR4 one-sided charge budget | signed charge budget per corner and sign; T_d at both ramps | rows q_per_pulse, q_per_pulse_mc, q_per_pulse_mc_corners (bench q1n), comp_delay_fast and comp_delay_slow (bench comp); the model bench that prints each term is not built yet | q_per_pulse 19.76 fC at tt on the extracted core, 18.67 to 20.73 fC over 10 samples (signoff sim q1n, 23 December, the comparator that stands); ss_cold and ff_hot under mismatch: see the closing run named in README; comp_delay_fast 21.0 to 23.5 ns, comp_delay_slow 53.5 to 70.3 ns (signoff sim comp, four corners, 23 December); the model bench is not built (pending) |
+| DR4 one-sided charge budget | signed charge budget per corner and sign; T_d at both ramps | rows q_per_pulse, q_per_pulse_mc, q_per_pulse_mc_corners (bench q1n), comp_delay_fast and comp_delay_slow (bench comp); the model bench that prints each term is not built yet | q_per_pulse 19.76 fC at tt on the extracted core, 18.67 to 20.73 fC over 10 samples (signoff sim q1n, 23 December, the comparator that stands); under mismatch at ss_cold 21.59 to 22.84 fC and at ff_hot 17.57 to 18.55 fC, nominal 21.90 and 17.99 fC (signoff sim q1n --corner ss_cold,ff_hot --samples 10, 23 December, extracted core, the comparator that stands); comp_delay_fast 21.0 to 23.5 ns, comp_delay_slow 53.5 to 70.3 ns (signoff sim comp, four corners, 23 December); the model bench is not built (pending) |
 | DR5 reset_settle not measurable as written | settling taken per reset, before RST falls; R_on <= 10 kOhm; OTA offset <= 0.3 mV | row reset_settle (bench i50, as defined); ota_offset (bench ota) | reset_settle 20.9 to 23.8 ns at tt and ff_hot, rate_50n 1.308 to 1.320 MHz (signoff sim i50 --corner tt,ff_hot, 23 December, extracted core, the comparator that stands); ota_offset 0.014 to 0.043 mV (full run of 23 December; the ota bench simulates the OTA's schematic) |
 | DR6 T_r spreads about +-25 % | C_H in inversion; 1 GOhm I_REF source | row t_reset (bench tr) at every corner; rate_50n (bench i50) | t_reset 228 to 285 ns at the four corners (full run of 23 December), 225 to 292 ns at the eight crossings (make crossings, partial, 23 December); rate_50n as in DR5 |
 | DR7 integrating benches had no operating point | 10 GOhm noiseless DC path; V_amp within 5 mV of VREF or the deck fails | the stb and noise decks' own check; a 1e9 H bench inductor beside the resistor gives the operating point its DC path | both decks converge at the four corners and in 10 samples at tt and ss_hot: pm_reset 59.98 to 61.72 deg, pm_integrate 74.29 to 76.94 deg, noise 1249 to 1408 e- (signoff sim stb noise --samples 10 at four corners, 23 December, extracted core, the comparator that stands); the inj deck's operating point still fails in some corners and samples (pending) |
