@@ -38,11 +38,14 @@ finding's latest figures with the run that made each; signoff/pending lists what
 Notes (written by hand):
 - The drawn core passes its own configuration whole: `signoff run signoff/core.toml` gave SIGNOFF
   PASS (DRC clean, LVS match, C-only extraction, pm_reset_core 59.7 to 65.4 deg at the four corners,
-  the planted layout fault caught) in the run of commit e78b504, 23 December.
+  the planted layout fault caught) in the run of commit e78b504, 23 December, with the matched
+  comparator then on AMP; with the comparator that stands, the same bench gives pm_reset 59.98 to
+  61.72 deg.
 - The channel with the comparator that stands, on the extracted core (signoff sim, 23 December):
   rate_50n 1.308 to 1.320 MHz (tt, ff_hot), pm_reset 59.98 to 61.72 deg, pm_integrate 74.29 to
-  76.94 deg, noise 1249 to 1408 e- (four corners, 10 samples each at tt and ss_hot for stb and
-  noise), pedestal at most 0.645 mV over 80 mismatch runs, q_per_pulse 19.76 fC at tt.
+  76.94 deg, noise 1249 to 1408 e- (four corners, and 10 samples at each, every operating point
+  converged), pedestal at most 0.645 mV over 80 mismatch runs, q_per_pulse 19.76 fC at tt and
+  17.57 to 22.84 fC over 10 samples each at ss_cold and ff_hot.
 
 ## Use
 

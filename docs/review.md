@@ -17,7 +17,7 @@ item stands in signoff/pending.
 | DR4 one-sided charge budget | signed charge budget per corner and sign; T_d at both ramps | rows q_per_pulse, q_per_pulse_mc, q_per_pulse_mc_corners (bench q1n), comp_delay_fast and comp_delay_slow (bench comp); the model bench that prints each term is not built yet | q_per_pulse 19.76 fC at tt on the extracted core, 18.67 to 20.73 fC over 10 samples (signoff sim q1n, 23 December, the comparator that stands); under mismatch at ss_cold 21.59 to 22.84 fC and at ff_hot 17.57 to 18.55 fC, nominal 21.90 and 17.99 fC (signoff sim q1n --corner ss_cold,ff_hot --samples 10, 23 December, extracted core, the comparator that stands); comp_delay_fast 21.0 to 23.5 ns, comp_delay_slow 53.5 to 70.3 ns (signoff sim comp, four corners, 23 December); the model bench is not built (pending) |
 | DR5 reset_settle not measurable as written | settling taken per reset, before RST falls; R_on <= 10 kOhm; OTA offset <= 0.3 mV | row reset_settle (bench i50, as defined); ota_offset (bench ota) | reset_settle 20.9 to 23.8 ns at tt and ff_hot, rate_50n 1.308 to 1.320 MHz (signoff sim i50 --corner tt,ff_hot, 23 December, extracted core, the comparator that stands); ota_offset 0.014 to 0.043 mV (full run of 23 December; the ota bench simulates the OTA's schematic) |
 | DR6 T_r spreads about +-25 % | C_H in inversion; 1 GOhm I_REF source | row t_reset (bench tr) at every corner; rate_50n (bench i50) | t_reset 228 to 285 ns at the four corners (full run of 23 December), 225 to 292 ns at the eight crossings (make crossings, partial, 23 December); rate_50n as in DR5 |
-| DR7 integrating benches had no operating point | 10 GOhm noiseless DC path; V_amp within 5 mV of VREF or the deck fails | the stb and noise decks' own check; a 1e9 H bench inductor beside the resistor gives the operating point its DC path | both decks converge at the four corners and in 10 samples at tt and ss_hot: pm_reset 59.98 to 61.72 deg, pm_integrate 74.29 to 76.94 deg, noise 1249 to 1408 e- (signoff sim stb noise --samples 10 at four corners, 23 December, extracted core, the comparator that stands); the inj deck's operating point still fails in some corners and samples (pending) |
+| DR7 integrating benches had no operating point | 10 GOhm noiseless DC path; V_amp within 5 mV of VREF or the deck fails | the stb and noise decks' own check; a 1e9 H bench inductor beside the resistor gives the operating point its DC path | both decks converge at the four corners and in 10 samples at each: pm_reset 59.98 to 61.72 deg, pm_integrate 74.29 to 76.94 deg, noise 1249 to 1408 e- (signoff sim stb noise --samples 10 at four corners, 23 December, extracted core, the comparator that stands; pm under mismatch 59.67 to 77.04 deg); the inj deck's operating point still fails in some corners and samples (pending) |
 | DR8 leakage budget equalled the reading floor | SUM's diffusions minimal; PMOS devices in an n-well at VREF | rows sum_leak_typ, sum_leak_hot, sum_leak_gross_typ, sum_leak_gross_hot, sum_leak_gmin (bench leak) | on the extracted core 12.2 fA at tt, 35.5 fA at ss_hot, 33.0 fA at ff_hot (signoff sim leak, 23 December, before the PMOS dummy); Magic gives the SUM dummy (source equal to drain) all of SUM's Metal1 as its junction, an extraction artefact that adds about 3.5 fA at tt and 14 fA at ss_hot; the model's leakage block run is not built |
 | DR9 up-shifter's hardest supply pair never run | lsup sized for DVDD 1.08 V against VDD 3.6 V | row ls_up_delay (bench ls) at ff_hot; testmode at ff_hot; crossings sf and fs at both supply pairs | ls_up_delay 3.55 to 4.74 ns over the four corners (full run of 23 December); testmode at ff_hot 32 pulses (signoff sim testmode, 23 December, before the matched comparator); the ls bench ran at the eight crossings without an error (make crossings, partial) |
 | SR1 self-test margin omits the injector's 3 % | C_inj drawn 2 % above C2/10; each packet's step held to 100.5-103.5 mV | rows inj_step, inj_step_mc (bench inj) | on the extracted core the step is 100.1 to 101.5 mV where the operating point converged, three samples under 100.5 mV: C2 carries about 1.2 % more from SUM-to-FB wiring; the deck's operating point fails at ss_hot, ff_hot and in six samples (full run of 23 December); pending |
