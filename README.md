@@ -89,7 +89,8 @@ signoff/pending, the project's one list of what is not met or not built yet, whi
   decks set a 1 mV node tolerance for the integrating state's operating point (design failures).
 - The self-test bench (128 packets and 64 resets on the whole channel, the sequencer co-simulated)
   cost 21.7 minutes of one core at tt (23 December, schematic core, the one-shot before its re-arm
-  change); with the drawn core and today's one-shot it was not timed alone. Three recorded attempts
+  change); with the drawn core and today's one-shot, 27 minutes alone, and the co-simulation
+  reported time-reversal errors that void the run (design failures). Three recorded attempts
   to bring it to 8 minutes (docs/failures.md) did not reach it, so its limit is 30 minutes and CI
   takes longer: its fourteen runs (four corners, ten samples) are most of CI's time.
 - The run of commit e78b504 (.ci/run on a fresh clone, 8 cores) had spent 98 minutes when it was

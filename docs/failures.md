@@ -186,3 +186,7 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   sees as load on AMP and on the charge split. Fix still to find: a comparator matched in its later
   stages with a small input pair (or an input buffer), sized against AMP's load budget, then the
   reset gate refitted. The comparator before it (trip sigma about 2.7 mV) stands meanwhile.
+- With the blocks as they stand the self-test run at tt took 27 minutes alone and its co-simulation
+  reported 26 'time reversal in Icarus Shim VPI' errors from 10.32 us on (the analog step backing up
+  past a time the RTL had already reached), which void the run, though both counts were right (33
+  and 32 pulses, equal to the analog ones). Not mended: the rows stand in signoff/pending.

@@ -23,7 +23,7 @@ item stands in signoff/pending.
 | SR1 self-test margin omits the injector's 3 % | C_inj drawn 2 % above C2/10; each packet's step held to 100.5-103.5 mV | rows inj_step, inj_step_mc (bench inj) | on the extracted core the step is 100.1 to 101.5 mV where the operating point converged, three samples under 100.5 mV: C2 carries about 1.2 % more from SUM-to-FB wiring; the deck's operating point fails at ss_hot, ff_hot and in six samples (full run of 23 December); pending |
 | SR2 no gating row holds SUM leakage for 1 pA | a gating leakage row, injector included, gmin shown negligible | rows sum_leak_hot, sum_leak_typ, sum_leak_gross_*, sum_leak_gmin (bench leak) | as in DR8; the gross rows add the core's and the injector's magnitudes |
 | R1 comparator's random offset four times its share | trip sigma <= 0.8 mV at every corner | row comp_shift_mc (10 samples at each corner, window 3 to 15 mV derived in docs/comparator.md), q_per_pulse_mc_corners | not mended: a matched comparator reached 0.59 to 0.71 mV but put 1.2 pF on AMP and broke rate_50n (1.12 to 1.19 MHz) and the pedestal (3.4 to 16.9 mV) in the full run of 23 December; it was withdrawn, and the comparator that stands spans -0.65 to 9.15 mV (signoff sim comp --samples 10, four corners, 23 December); pending |
-| R2 self-test not measured in CI | testmode and testmode_mc in CI at every corner | rows testmode, testmode_mc; three recorded attempts (design failures) | the clock now made in the event domain (-18 % of time); default tolerances, KLU and higher gear order did not serve; the limit is 30 minutes; with the matched comparator every run exceeded it; with the blocks that stand, not yet run in a full run |
+| R2 self-test not measured in CI | testmode and testmode_mc in CI at every corner | rows testmode, testmode_mc; three recorded attempts (design failures) | not mended: the clock now made in the event domain (-18 % of time); default tolerances, KLU and higher gear order did not serve; the limit is 30 minutes; with the matched comparator every run exceeded it; with the blocks that stand a run at tt took 27 minutes alone, counted 33 and 32 pulses (equal to the analog ones), and reported 'time reversal' errors from the co-simulation's shim, which void it (signoff sim testmode --corner tt, 23 December); pending |
 | R3 noise estimate leaves out part of SUM | the reset term from a .noise run of the reset state at SUM times C_SUM from a replica core at the operating point | row noise, printing ota_e, reset_e, ktc_e and C_SUM | 1249 to 1408 e- at the four corners, C_SUM 1.63 to 1.65 pF, reset_e 1072 to 1231 e- (signoff sim noise, 23 December, extracted core, the comparator that stands) |
 | R4 pedestal a cancellation with one sigma of margin | dummies of the same devices on the complementary edge (a PMOS dummy for the PMOS half) | row pedestal_mc (10 samples, every corner, both supply ends) | at most 0.645 mV over 80 runs (see DR3) |
 | R5 the supply reaches SUM | a 50 mV VDD step in 10 ns while integrating at 1 nA | rows supply_step_resets, supply_step_period (bench supply, every corner) | no reset fired; periods within 0.24 to 0.38 % (signoff sim supply, four corners, 23 December, schematic core) |
