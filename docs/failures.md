@@ -190,3 +190,13 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   reported 26 'time reversal in Icarus Shim VPI' errors from 10.32 us on (the analog step backing up
   past a time the RTL had already reached), which void the run, though both counts were right (33
   and 32 pulses, equal to the analog ones). Not mended: the rows stand in signoff/pending.
+- The inj deck's operating point (the core held by its 100 GOhm DC path) fails on the extracted core
+  at ss_hot, ff_hot and in six of 40 samples (full run of 23 December). The stb deck's fix, a 1e9 H
+  inductor beside the resistor, made the inj deck's transient stop with 'timestep too small' at 1 us
+  (node xbias.s1) in every run, and was taken back. Not mended: the rows stand in pending.
+- On the extracted core the packet step is 100.1 to 101.5 mV where the operating point converged,
+  three samples under 100.5 mV. Cause: SUM-to-FB wiring adds about 1.2 % to C2, and C_inj's 2 %
+  margin was set on the schematic. Not mended (C_inj to be refitted on the extraction).
+- Magic with the kit's technology gives a device whose source is its drain (the NMOS dummy on SUM)
+  all of SUM's Metal1 as its source junction; SUM was kept on Metal2 to shrink it (1.12 um2,
+  14.4 um), and the artefact still adds about 3.5 fA at tt and 14 fA at ss_hot to the leak figures.
