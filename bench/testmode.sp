@@ -14,7 +14,13 @@ testmode: the self-test, N packets of each sign through the injector, sequencer 
 .include $ROOT/spice/hokdet_channel.spice
 .include $ROOT/bench/inc/fixture.inc
 .include $ROOT/bench/seq_cosim.inc
-.model seq_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hokdet_seq.vvp"]
+* delay: the co-simulated RTL's outputs leave it 30 ns after the clock edge. d_cosim cannot take a
+* step back: with the default 1 ns, an output found inside an analog step already taken cut that
+* step back past a time the RTL had reached ('time reversal in Icarus Shim VPI'). 30 ns is longer
+* than the largest analog step (20 ns, set on the tran line), so no output lands inside a taken
+* step. It moves STB and POL by 30 ns against the clock, which no analog block sees (STB's width,
+* the packet period and the count are unchanged).
+.model seq_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hokdet_seq.vvp"] delay=30n
 .param npk=64
 .param t_test={npk*1.6u+1.2u}
 .param t_start1=5u t_start2={t_start1+t_test+1u}
@@ -36,7 +42,8 @@ rpol pol_s pol_in 50
 xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .save v(up) v(dn) v(seq_done) v(seq_pass) v(seq_c0) v(seq_c1) v(seq_c2) v(seq_c3) v(seq_c4) v(seq_c5) v(seq_c6) v(seq_c7)
 .control
-tran 20n $&t_stop uic
+* the largest step 20 ns, held by the tran line (see delay above)
+tran 20n $&t_stop 0 20n uic
 let t_end = t_stop - 20n
 set worst_text = -1
 foreach test 1 2
