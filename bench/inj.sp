@@ -1,8 +1,11 @@
 inj: self-test packets of both signs into the core, step of V_amp per packet
 * Rows: inj_step, inj_step_mc (step_mv in 100.5 to 103.5 mV: the sign farther from 102 mV).
-* The core with AMP joined to FB as in the channel, the reset open (RST = RSTF = 0, RSTB = VDD, each
-* through 1 kOhm), the 1 pF detector on SUM, 2 uA sunk from IB; DC path from FB to SUM through a
-* noiseless 100 GOhm bench resistor (it moves V_amp back by under 0.02 mV over one packet's window).
+* The core with AMP joined to FB as in the channel, the 1 pF detector on SUM, the bias from
+* hokdet_bias. Start-up as the channel's: the reset closed at the operating point (RST = RSTF = VDD,
+* RSTB = 0, the OTA in unity feedback through the reset gates, so SUM and AMP have a DC path), then
+* opened 0.2 us in with the one-shot's edges (RST falls in 100 ns, RSTF falls and RSTB rises 20 ns
+* after it, in 2 ns, each line through 1 kOhm); the first packet comes 0.68 us after RSTF has fallen.
+* No DC path on SUM while the packets are counted, as in the channel (no bench element on the core).
 * STB and POL come from bench 1.2 V sources (1 ns edges, 50 Ohm) through hokdet_lsup each, as from
 * the sequencer. Four packets, signs + - + - (POL = 1 draws charge out of SUM: V_amp rises), so
 * V_amp stays between VREF and VREF + 0.1 V. Each step is V_amp 1.3 us after STB rises (0.5 us after
@@ -28,17 +31,17 @@ xbias vdd 0 iref ib ib_cup ib_cdn it hokdet_bias
 xd_cup ib_cup ib_cup vdd vdd sg13_hv_pmos w=2u l=2u ng=1
 xd_cdn ib_cdn ib_cdn vdd vdd sg13_hv_pmos w=2u l=2u ng=1
 xd_it it it vdd vdd sg13_hv_pmos w=2u l=4u ng=1
-* reset open, through the one-shot's driver impedance (about 1 kOhm)
-vrst rst_s 0 0
+* reset lines through the one-shot's driver impedance (about 1 kOhm): closed at the operating point,
+* opened as the one-shot opens it (RST falls in 100 ns; RSTF and RSTB switch 20 ns after, in 2 ns)
+vrst rst_s 0 pwl(0 {vdd} 0.2u {vdd} 0.3u 0)
 rrst rst_s rst 1k
-vrstb rstb_s 0 {vdd}
+vrstb rstb_s 0 pwl(0 0 0.32u 0 0.322u {vdd})
 rrstb rstb_s rstb 1k
-vrstf rstf_s 0 0
+vrstf rstf_s 0 pwl(0 {vdd} 0.32u {vdd} 0.322u 0)
 rrstf rstf_s rstf 1k
 * detector: 1 pF
 cdet sum 0 1p
 xcore vdd 0 vref sum amp amp rst rstb rstf ib hokdet_core
-rdc amp sum 100G noisy=0
 * ---- the injector, its SUM pin through the charge meter
 vqm sum sum_inj 0
 fqm 0 qm vqm 1
@@ -54,9 +57,6 @@ vpol pol_s 0 pwl(0 {dvdd} 2.2u {dvdd} 2.201u 0 3.8u 0 3.801u {dvdd} 5.4u {dvdd} 
 rpol pol_s pol_lv 50
 xlsp pol_lv pol vdd dvdd 0 hokdet_lsup
 .control
-* The operating point (the core held only by the 100 GOhm DC path) failed in one mismatch sample;
-* 1e16 Ohm from every node to ground (0.1 fA at 1 V, as in the stb and noise decks) makes it converge.
-option rshunt=1e16
 save v(amp) v(qm) v(stb) v(pol)
 tran 1n 7.2u
 meas tran a1 find v(amp) at=0.98u

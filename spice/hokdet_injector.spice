@@ -1,4 +1,4 @@
-* hokdet_injector: self-test charge injector, one packet of about 10.27 fC into SUM per rising edge of STB.
+* hokdet_injector: self-test charge injector, one packet of about 10.3 fC into SUM per rising edge of STB.
 * Ports: VDD VSS VREF SUM STB POL (STB, POL are 0/VDD logic from hokdet_lsup).
 *
 * C_inj (node top = PLUS, the top plate; node bot = MINUS) is switched in two non-overlapping phases:
@@ -23,15 +23,16 @@
 
 .subckt hokdet_injector VDD VSS VREF SUM STB POL
 
-* ---- C_inj: 10.27 fF drawn = 1.5 fF/um2 x 2.5634^2 um2 + 40 aF/um x 10.25 um of edge. About 2.7%
-* above C2/10 (C2 = 99.96 fF): 2% for the 102 mV packet of the second plan review, and 0.7% that the
-* core's strays and the OTA's finite gain (V_amp moves 9.96 mV per fC, i.e. 100.4 fF effective) and
-* the switches' residue take, so that the packet moves V_amp by 102 mV at tt with all of it counted,
-* centred in 100.5-103.5 mV for the mismatch spread.
+* ---- C_inj: 10.36 fF drawn = 1.5 fF/um2 x 2.575^2 um2 + 40 aF/um x 10.3 um of edge, fitted on the
+* extracted core: C2 = 99.96 fF of cap_cmim + 1.17 fF of SUM-to-FB wiring (Magic, Cw FB SUM) =
+* 101.13 fF, and V_amp moves 9.865 mV per fC there (101.4 fF effective with SUM's strays and the OTA's
+* finite gain; bench inj at tt, run inj2-r1-tt, 23 December). So C_inj x (VREF - VSS) plus the
+* switches' residue moves V_amp by about 102 mV at tt, the centre of 100.5-103.5 mV (second plan
+* review) for the corner and mismatch spread.
 * Square, for the least edge share (edge 4% of C_inj, so C_inj/C2 moves +0.3%/-0.2% at the
 * bcs/wcs cap corners, where only the area term scales). mm_ok=1: its mismatch is drawn
 * (kit: 1%/sqrt(area in um2), 0.39% here; C2's is 0.12%).
-xcinj top bot cap_cmim w=2.5634u l=2.5634u mm_ok=1
+xcinj top bot cap_cmim w=2.575u l=2.575u mm_ok=1
 * estimate: 1 fF of wire on top (it sits at VREF whenever a packet is counted, so it adds no charge)
 xctop top VSS cparasitic c=1f
 * estimate: 1 fF of wire on the bottom plate (driven; adds no charge)
