@@ -25,10 +25,10 @@
 
 * ---- C_inj: 10.36 fF drawn = 1.5 fF/um2 x 2.575^2 um2 + 40 aF/um x 10.3 um of edge, fitted on the
 * extracted core: C2 = 99.96 fF of cap_cmim + 1.17 fF of SUM-to-FB wiring (Magic, Cw FB SUM) =
-* 101.13 fF, and V_amp moves 9.865 mV per fC there (101.4 fF effective with SUM's strays and the OTA's
-* finite gain; bench inj at tt, run inj2-r1-tt, 23 December). So C_inj x (VREF - VSS) plus the
-* switches' residue moves V_amp by about 102 mV at tt, the centre of 100.5-103.5 mV (second plan
-* review) for the corner and mismatch spread.
+* 101.13 fF; V_amp moves 9.865 mV per fC there (101.4 fF effective with SUM's strays and the OTA's
+* finite gain). C_inj x (VREF - VSS) plus the switches' residue is 10.33 / 10.35 fC by sign, a step of
+* 101.93 / 102.09 mV at tt (bench inj on the extracted core, run inj2-tt, 23 December), the centre
+* of 100.5-103.5 mV (second plan review) for the corner and mismatch spread.
 * Square, for the least edge share (edge 4% of C_inj, so C_inj/C2 moves +0.3%/-0.2% at the
 * bcs/wcs cap corners, where only the area term scales). mm_ok=1: its mismatch is drawn
 * (kit: 1%/sqrt(area in um2), 0.39% here; C2's is 0.12%).
