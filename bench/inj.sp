@@ -5,7 +5,9 @@ inj: self-test packets of both signs into the core, step of V_amp per packet
 * RSTB = 0, the OTA in unity feedback through the reset gates, so SUM and AMP have a DC path), then
 * opened 0.2 us in with the one-shot's edges (RST falls in 100 ns, RSTF falls and RSTB rises 20 ns
 * after it, in 2 ns, each line through 1 kOhm); the first packet comes 0.68 us after RSTF has fallen.
-* No DC path on SUM while the packets are counted, as in the channel (no bench element on the core).
+* No DC path on SUM while the packets are counted, as in the channel (no bench element on the core):
+* V_amp held within 2 uV from 0.5 to 0.98 us at tt (run inj2-diag-tt, 23 December), so the reset's
+* opening is settled before the first packet's reference point.
 * STB and POL come from bench 1.2 V sources (1 ns edges, 50 Ohm) through hokdet_lsup each, as from
 * the sequencer. Four packets, signs + - + - (POL = 1 draws charge out of SUM: V_amp rises), so
 * V_amp stays between VREF and VREF + 0.1 V. Each step is V_amp 1.3 us after STB rises (0.5 us after
