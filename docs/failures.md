@@ -190,13 +190,16 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   reported 26 'time reversal in Icarus Shim VPI' errors from 10.32 us on (the analog step backing up
   past a time the RTL had already reached), which void the run, though both counts were right (33
   and 32 pulses, equal to the analog ones). Not mended: the rows stand in signoff/pending.
-- The inj deck's operating point (the core held by its 100 GOhm DC path) fails on the extracted core
+- The inj deck's operating point (the core held by its 100 GOhm DC path) failed on the extracted core
   at ss_hot, ff_hot and in six of 40 samples (full run of 23 December). The stb deck's fix, a 1e9 H
   inductor beside the resistor, made the inj deck's transient stop with 'timestep too small' at 1 us
-  (node xbias.s1) in every run, and was taken back. Not mended: the rows stand in pending.
-- On the extracted core the packet step is 100.1 to 101.5 mV where the operating point converged,
-  three samples under 100.5 mV. Cause: SUM-to-FB wiring adds about 1.2 % to C2, and C_inj's 2 %
-  margin was set on the schematic. Not mended (C_inj to be refitted on the extraction).
+  (node xbias.s1) in every run, and was taken back. Fix: a real start-up, the reset closed at the
+  operating point and opened with the one-shot's edges 0.68 us before the first packet, and no DC
+  path on SUM after it; 4 of 4 corners and 80 of 80 samples converge (signoff sim inj, 23 December).
+- On the extracted core the packet step was 100.1 to 101.5 mV, three samples under 100.5 mV. Cause:
+  SUM-to-FB wiring adds 1.17 fF to C2 (101.13 fF), and C_inj had been fitted on the schematic. Fix:
+  C_inj 2.575 um square (10.36 fF): 101.81 to 102.27 mV over the corners, samples 100.54 to 102.79 mV
+  over two draws of 40 (signoff sim inj, 23 December).
 - Magic with the kit's technology gives a device whose source is its drain (the NMOS dummy on SUM)
   all of SUM's Metal1 as its source junction; SUM was kept on Metal2 to shrink it (1.12 um2,
   14.4 um), and the artefact still adds about 3.5 fA at tt and 14 fA at ss_hot to the leak figures.
