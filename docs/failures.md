@@ -186,6 +186,19 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   sees as load on AMP and on the charge split. Fix still to find: a comparator matched in its later
   stages with a small input pair (or an input buffer), sized against AMP's load budget, then the
   reset gate refitted. The comparator before it (trip sigma about 2.7 mV) stands meanwhile.
+- A second matched comparator (review R1, branch not merged): a large matched PMOS source follower
+  (1000 um2, 1.44 uA) on each input in front of the first attempt's matched pair. Trip sigma 0.71 to
+  0.85 mV over 10 samples at each corner and every sample in the 3-15 mV window, at 10.3 uA; but
+  td_fast 57 to 66 ns (limit 40), td_slow 120 to 138 ns (limit 100), and on the channel at tt the
+  pedestal 7.4 to 222 mV (limit 1 mV) (signoff sim comp, four corners, 10 samples; pedestal, i50,
+  q1n at tt; 23 December). Cause: a follower hides its gate only below its own bandwidth, about
+  2 MHz here, so at the reset's edges AMP still sees about 0.3 pF a comparator (39 fF before), and
+  after a large step on AMP the follower cuts off and draws from AMP while its output recharges at
+  1.44 uA; seven times the follower current still left -3 to -3.9 mV. For a matched input, buffered
+  or not, the trip's variance times the input capacitance at the reset's frequencies stays about
+  the same. Not taken. The ways left: offset stored on a capacitor during the reset (auto-zero,
+  which needs a reset input on the comparator and the channel's netlist changed), or a reset gate
+  refitted for a larger fixed load on AMP. The comparator that stands stays.
 - With the blocks as they stand the self-test run at tt took 27 minutes alone and its co-simulation
   reported 26 'time reversal in Icarus Shim VPI' errors from 10.32 us on (the analog step backing up
   past a time the RTL had already reached), which void the run, though both counts were right (33
