@@ -200,9 +200,22 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   which needs a reset input on the comparator and the channel's netlist changed), or a reset gate
   refitted for a larger fixed load on AMP. The comparator that stands stays.
 - With the blocks as they stand the self-test run at tt took 27 minutes alone and its co-simulation
-  reported 26 'time reversal in Icarus Shim VPI' errors from 10.32 us on (the analog step backing up
-  past a time the RTL had already reached), which void the run, though both counts were right (33
-  and 32 pulses, equal to the analog ones). Not mended: the rows stand in signoff/pending.
+  reported 26 'time reversal in Icarus Shim VPI' errors from 10.32 us on, which void the run, though
+  both counts were right (33 and 32 pulses, equal to the analog ones). Cause: d_cosim cannot take a
+  step back. With its default output delay (1 ns), an output that the RTL made inside an analog step
+  already taken cut that step back to just after the output; where the shortened step was then cut
+  again, the analog time fell behind the time the RTL had reached. Fix: the RTL's outputs leave
+  d_cosim 30 ns after the clock edge, longer than the largest analog step (20 ns, now set on the
+  tran line), so no output lands inside a step already taken. The 16-packet deck at tt (ngspice
+  alone): no error, counts 4 and 4 as before, 25 441 time points against 26 194, the same 196 s. At
+  64 packets a sign: 32 and 32 pulses at each of the four corners, no error, 26 to 27 minutes a run
+  with eight to nine runs sharing the machine's 8 cores (signoff sim testmode, 23 December).
+  Numerical notes from the same 16-packet deck, none taken: xtrtol 60 stopped with 'timestep too
+  small' at node iref (7.1 us); chgtol 1e-14 or 1e-15 alone, or reltol 3e-4 alone, stopped the same
+  way between 3.1 and 17 us; itl4 40 and 100 and bypass=1 changed nothing (the same 25 441 points).
+  The time goes to the events: an STB edge costs 230 to 290 steps of 5 to 20 ps over about 55 ns
+  (the level shifter, then the injector's phase chain), a reset about 700 over 430 ns, while the
+  quiet time between them runs at the 20 ns largest step.
 - The inj deck's operating point (the core held by its 100 GOhm DC path) failed on the extracted core
   at ss_hot, ff_hot and in six of 40 samples (full run of 23 December). The stb deck's fix, a 1e9 H
   inductor beside the resistor, made the inj deck's transient stop with 'timestep too small' at 1 us
