@@ -5,7 +5,9 @@ Status (23 December): the matched comparator whose figures stand below (resistor
 channel's rate at 50 nA and its pedestal (docs/failures.md), and it was withdrawn. The comparator in
 spice/hokdet_comp.spice is the one before it, whose trip sigma is about 2.7 mV; row comp_shift_mc
 holds it to the window below and stands in signoff/pending until a matched comparator with a small
-input capacitance replaces it. The window's derivation holds for any comparator.
+input capacitance replaces it. A second matched design, large source followers in front of that
+pair, met the window but missed both delay rows and the channel's pedestal, and was not taken
+(docs/failures.md). The window's derivation holds for any comparator.
 
 The comparator trips delta inside its threshold (VH - delta for comp_up, VL + delta for comp_dn),
 delta = 7 mV nominal, set by the input pair's finger ratio (10/9 in the comparator that stands). Row comp_shift holds the nominal
