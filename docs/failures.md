@@ -216,6 +216,12 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   The time goes to the events: an STB edge costs 230 to 290 steps of 5 to 20 ps over about 55 ns
   (the level shifter, then the injector's phase chain), a reset about 700 over 430 ns, while the
   quiet time between them runs at the 20 ns largest step.
+- With the time reversal gone, mismatch sample 3 of the self-test at tt stops with 'timestep too
+  small' at 19.97 us, 'cause unrecorded', at the end of a reset: RST falling through about 1 V on
+  its starved edge, the reset gates turning off, nothing digital switching. The step had grown to
+  8 ns on RST's slow fall; from the last accepted point no step, however short, converges. The
+  deck run again alone stops at the same time. Samples 1 and 2 counted 32 and 32 (signoff sim
+  testmode, 23 December). Not mended: row testmode_mc stands in signoff/pending.
 - The inj deck's operating point (the core held by its 100 GOhm DC path) failed on the extracted core
   at ss_hot, ff_hot and in six of 40 samples (full run of 23 December). The stb deck's fix, a 1e9 H
   inductor beside the resistor, made the inj deck's transient stop with 'timestep too small' at 1 us
