@@ -88,15 +88,16 @@ signoff/pending, the project's one list of what is not met or not built yet, whi
 - Solver settings for every bench are in signoff/hokdet.toml with their reasons; the stb and noise
   decks set a 1 mV node tolerance for the integrating state's operating point (design failures).
 - The self-test bench (128 packets and 64 resets on the whole channel, the sequencer co-simulated)
-  cost 21.7 minutes of one core at tt (23 December, schematic core, the one-shot before its re-arm
-  change); with the drawn core and today's one-shot, 27 minutes alone, and the co-simulation
-  reported time-reversal errors that void the run (design failures). Three recorded attempts
-  to bring it to 8 minutes (docs/failures.md) did not reach it, so its limit is 30 minutes and CI
-  takes longer: its fourteen runs (four corners, ten samples) are most of CI's time.
-- The run of commit e78b504 (.ci/run on a fresh clone, 8 cores) had spent 98 minutes when it was
-  stopped with its last benches (supply, overload) still running; its fourteen self-test runs took
-  30 minutes each, every one stopped at the limit. The tree as it stands has not been through a
-  whole CI run on this machine.
+  takes 26 to 27 minutes a run at each of the four corners with eight to nine runs sharing the
+  machine's 8 cores (signoff sim testmode, 23 December); each counted 32 and 32 pulses, equal to
+  the analog counts. Three recorded attempts to bring it to 8 minutes (docs/failures.md) did not
+  reach it, so its limit is 30 minutes and CI takes longer: its fourteen runs (four corners, ten
+  samples) are most of CI's time, and CI runs for more than an hour. The RTL's outputs leave the
+  co-simulation 30 ns after the clock edge, longer than the largest analog step, so that no
+  output lands inside a step already taken (the co-simulation cannot take a step back). One
+  mismatch sample's run stops with 'timestep too small' (signoff/pending, row testmode_mc).
+- CI on commit 94dbc31 (23 December) passed in 79 minutes, with every self-test run then in
+  signoff/pending.
 
 ## Layout of the repository
 
