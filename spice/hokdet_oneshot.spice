@@ -12,7 +12,7 @@
 * RSTB: the complement of RSTF, fast: it rises as the finisher opens (hokdet_rstsw needs that).
 * RSTF: rises with RST, falls about 20 ns after RST is down (low-threshold sense + starved delay).
 * POR: RST is held high and the latches reset until the bias current flows, VDD is above V_DET
-* (about 2.6 V tt, 2.35-2.85 V over corners) and VDD has stopped rising (below about 0.2 V/us);
+* (about 2.4 V tt, 2.10-2.62 V over corners, bench por) and VDD has stopped rising (below about 0.2 V/us);
 * then BV, charged from I_REF, releases it about 0.12 us later (review DR1).
 * Supply current: IT diode 1 uA + NMOS-side diode 1 uA + POR level detector 0.5 uA static; I_OS
 * 1 uA only during a pulse, the blanking's 0.5 uA only while RSTF is up.
@@ -32,8 +32,10 @@ xixp T X VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
 * ================= power-on reset =================
 * Holds POR high (RST high, latches reset) while any of these holds, then releases about 0.12 us
 * after the last one clears (BV charged from I_REF): (1) the bias current does not flow (VDD below about 2 V): nothing
-* charges BV; (2) VDD is below V_DET = V_SG(p) + V_GS(n) + V_GS(n sense), about 2.6 V at tt (2.35 V
-* ff 70 C, 2.85 V ss 0 C), where the OTA and comparators work; (3) VDD is still rising faster than
+* charges BV; (2) VDD is below V_DET = V_SG(p) + V_GS(n) + V_GS(n sense), about 2.39 V at tt (2.10 V
+* ff 70 C, 2.44 V ss 70 C, 2.62 V ss 0 C; bench por, falling VDD), at least 300 mV under the lowest
+* supply, 3.0 V, and above the lowest VDD at which the channel still works at each corner (bench q1n,
+* see signoff/hokdet.toml, rows por_*); (3) VDD is still rising faster than
 * about 0.2 V/us. (3) is needed because VDD couples into SUM through the OTA's internal nodes
 * (tail, folding nodes, about 1 pF of input-pair gate) at about 22 fF/V: every 23 mV that VDD rises
 * after the last reset leaves 5 mV on V_amp, so the reset must outlast the supply's ramp.
@@ -41,10 +43,10 @@ xixp T X VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
 * Static current 0.5 uA (level detector 0.25 uA + its sense 0.25 uA); the ramp sense draws none at rest.
 * -- (2) level: diode stack from VDD into a 0.25 uA sink; the sense NMOS pulls E low once the
 * stack's foot PL2 passes its V_GS, i.e. VDD > V_DET
-xpla PL1 PL1 VDD VDD sg13_hv_pmos w=1u l=4u ng=1     $ 0.25 uA/um, V_SG about 0.95 V; long L: little process spread of V_ov (tables: gmid_sg13_hv_pmos, L 4 um)
-xplb PL1 PL1 PL2 VSS sg13_hv_nmos w=0.5u l=4u ng=1   $ 0.5 uA/um, V_GS about 0.8 V plus body effect (tables: gmid_sg13_hv_nmos, L 4 um); W sets V_DET: 1u gave 2.64 V tt, 0.5u 2.62 V
+xpla PL1 PL1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1     $ 0.125 uA/um; long L: little process spread of V_ov. W sets V_DET with xplb and xple: 2u, 1u, 2u give 2.39 V tt, 2.10-2.62 V over the corners (bench por)
+xplb PL1 PL1 PL2 VSS sg13_hv_nmos w=1u l=4u ng=1   $ 0.25 uA/um, V_GS plus body effect; half of xpla's W: 5 x wider (all three) moves V_DET about 0.4 V down (bench por)
 xpls PL2 VN VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1    $ stack sink, quarter unit of xmnd: 0.25 uA
-xple E PL2 VSS VSS sg13_hv_nmos w=1u l=4u ng=1       $ sense, 0.25 uA/um at trip: V_GS about 0.72 V; W 1u moves V_DET 30 mV down from 0.5u
+xple E PL2 VSS VSS sg13_hv_nmos w=2u l=4u ng=1       $ sense, 0.125 uA/um at trip (xplp's 0.25 uA), as xpla
 xplp E IT VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1      $ E pull-up, quarter unit of xmpd: 0.25 uA
 * -- (3) ramp sense: C_S's displacement current C_S x dVDD/dt, mirrored 1:1, against about 97 nA from I_REF
 xcs VDD S VDD VDD sg13_hv_pmos w=10u l=10u ng=1      $ C_S, PMOS in inversion (V_SG = VDD - S > 1.3 V), gate on S: about 0.43 pF for 100 um2; a 10 us ramp to 3.0-3.6 V gives 130-155 nA. Gate, not channel, on S: with the channel on S the operating point failed at tt (gmin 1e-15)
