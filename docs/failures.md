@@ -222,6 +222,15 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   8 ns on RST's slow fall; from the last accepted point no step, however short, converges. The
   deck run again alone stops at the same time. Samples 1 and 2 counted 32 and 32 (signoff sim
   testmode, 23 December). Not mended: row testmode_mc stands in signoff/pending.
+- The power-on reset's level threshold sat 150 mV under the lowest supply at ss 0 C (2.85 V; review
+  R7). Fix: the detector's three devices twice as wide (lower current density, V_DET about 230 mV
+  lower at every corner): 2.10 to 2.62 V over the four corners (signoff sim por, 23 December). Ten
+  times as wide was tried first: V_DET fell to 1.70 V at ff_hot, below the supplies at which the
+  channel had been seen working; V_DET moves with the widths about three times faster than one
+  device's subthreshold slope predicts. The spread over corners is not smaller (0.52 V against
+  0.49 V): the one-shot has no reference to track. The por bench's first draft started from an
+  operating point at 3.6 V, which did not converge at tt (the bias chain's nodes NaN at gmin
+  1e-15); it now ramps VDD and I_REF from 0 as bench tr does.
 - The inj deck's operating point (the core held by its 100 GOhm DC path) failed on the extracted core
   at ss_hot, ff_hot and in six of 40 samples (full run of 23 December). The stb deck's fix, a 1e9 H
   inductor beside the resistor, made the inj deck's transient stop with 'timestep too small' at 1 us
