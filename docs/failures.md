@@ -221,7 +221,9 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   its starved edge, the reset gates turning off, nothing digital switching. The step had grown to
   8 ns on RST's slow fall; from the last accepted point no step, however short, converges. The
   deck run again alone stops at the same time. Samples 1 and 2 counted 32 and 32 (signoff sim
-  testmode, 23 December). Not mended: row testmode_mc stands in signoff/pending.
+  testmode, 23 December). With the injector's and the power-on reset's changes merged, sample 3
+  ran through (32 pulses) and sample 10 stopped the same way at 124.6 us (.ci/run of commit ba26de3).
+  Not mended: row testmode_mc stands in signoff/pending.
 - The power-on reset's level threshold sat 150 mV under the lowest supply at ss 0 C (2.85 V; review
   R7). Fix: the detector's three devices twice as wide (lower current density, V_DET about 230 mV
   lower at every corner): 2.10 to 2.62 V over the four corners (signoff sim por, 23 December). Ten
