@@ -233,6 +233,11 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   0.49 V): the one-shot has no reference to track. The por bench's first draft started from an
   operating point at 3.6 V, which did not converge at tt (the bias chain's nodes NaN at gmin
   1e-15); it now ramps VDD and I_REF from 0 as bench tr does.
+- At the crossing x_ff_wcs (ff, 70 C, 3.6 V with DVDD 1.08 V, passives wcs) rate_50n is 1.178 MHz
+  against 1.2 (make crossings, 23 December, docs/crossings.md). Cause: the largest C2 (21.97 fC a
+  pulse) together with the one-shot's T_r, which grows with VDD (291.8 ns there, against 225 to
+  240 ns at 3.0 V). Not mended: a T_r that does not follow VDD needs the one-shot's ramp
+  referred to a supply-independent level; it stands in signoff/pending.
 - The inj deck's operating point (the core held by its 100 GOhm DC path) failed on the extracted core
   at ss_hot, ff_hot and in six of 40 samples (full run of 23 December). The stb deck's fix, a 1e9 H
   inductor beside the resistor, made the inj deck's transient stop with 'timestep too small' at 1 us
