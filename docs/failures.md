@@ -224,6 +224,26 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   testmode, 23 December). With the injector's and the power-on reset's changes merged, sample 3
   ran through (32 pulses) and sample 10 stopped the same way at 124.6 us (.ci/run of commit ba26de3).
   Not mended: row testmode_mc stands in signoff/pending.
+- The self-test run is at its limit on a slower machine: CI of commit 39633ab failed after 5555 s
+  (the 23 December runs here took 26 to 27 minutes a run against the bench's 30). Fourth look at
+  its numerics, on the 8-packet deck at tt (ngspice alone, one thread, 23 December): 223 s, 36 318
+  time points of which 10 738 rejected, 123 308 Newton iterations, 82 % of the time in the devices'
+  evaluation (about 390 PSP instances, the extracted core's fingers among them). An STB edge costs
+  about 460 points: the injector's phase chain and its slow switch-gate drivers (c1 .. c5, g1n,
+  p1g, bsel, top lead the truncation error), the steps growing from 10 ps back to 20 ns over about
+  100 points, bound by chgtol on those small nodes; a reset about 1000. Every looser setting
+  stopped with 'timestep too small' at an end of the one-shot's pulse (UP falling, or RST's starved
+  fall through about 1 V): chgtol 1e-15 (36 % fewer points until it stopped at 7.19 us), 5e-16
+  (7.18 us) and 3e-16 (16.8 us); abstol 1e-12 ran through but slower (274 s); xtrtol 40 (7.19 us);
+  reltol 2e-4 (10.5 us); trapezoidal at xmu 0.5, 0.4 and 0.2 (7.09, 25.3, 10.3 us); backward Euler
+  with chgtol 1e-15 ran through in 735 s (3.3 times slower) and with chgtol 1e-14 stopped at 10.4 us;
+  gmin 1e-12 stopped at the same 7.19 us, rshunt 1e12 at 0.38 us; KLU ran through in the same time.
+  Diagnostic changes to the netlist (never taken): 0.5 fF on every inner node of the one-shot, or of
+  the other blocks, or the array's eight dummies taken out, or the MIM capacitors without their
+  55 mOhm series resistance, each moved the stop to another pulse end (10.3 to 28.5 us) and none
+  removed it; with the 10 nF references at 100 pF it stopped at 22.1 us; 'resume' after the stop
+  does not continue an aborted transient. Cause not found: the stops follow no one device, and any
+  change of the trajectory moves them. Not mended: the deck keeps the tolerances that run through.
 - The power-on reset's level threshold sat 150 mV under the lowest supply at ss 0 C (2.85 V; review
   R7). Fix: the detector's three devices twice as wide (lower current density, V_DET about 230 mV
   lower at every corner): 2.10 to 2.62 V over the four corners (signoff sim por, 23 December). Ten
