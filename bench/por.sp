@@ -14,7 +14,6 @@ hokdet por bench: the power-on reset's level threshold on a slow supply dip
 * ---- supplies: the one-shot on its own source so that its current is measured ----
 vdd VDD 0 pwl(0 0 10u {vdd} 20u {vdd} 62u 1.5 67u 1.5 109u {vdd} 115u {vdd})
 vos VDD VDDOS 0
-vref VREF 0 1.0
 * I_REF: 1 uA pushed into IREF from VDD, 1 GOhm in parallel, as in bench tr
 iref VDDOS IREF pwl(0 0 10u 1u)
 rref VDDOS IREF 1G
