@@ -237,7 +237,12 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   (7.18 us) and 3e-16 (16.8 us); abstol 1e-12 ran through but slower (274 s); xtrtol 40 (7.19 us);
   reltol 2e-4 (10.5 us); trapezoidal at xmu 0.5, 0.4 and 0.2 (7.09, 25.3, 10.3 us); backward Euler
   with chgtol 1e-15 ran through in 735 s (3.3 times slower) and with chgtol 1e-14 stopped at 10.4 us;
-  gmin 1e-12 stopped at the same 7.19 us, rshunt 1e12 at 0.38 us; KLU ran through in the same time.
+  gmin 1e-12 stopped at the same 7.19 us, rshunt 1e12 at 0.38 us; KLU ran through in the same time;
+  itl4 5 and 3 stopped at the same 7.19 us; chgtol 1e-15 with the largest step at 5 ns stopped at
+  13.5 us, and at 10 ns ran through in 18 107 points but counted wrong: 5 UP pulses counted against 6
+  made in test 1 (4 and 4, equal, at the deck's tolerances), so the looser charge tolerance is also
+  inaccurate, not only fragile. The schematic core in place of the extracted one costs 10 % less a
+  point (and stopped at 25.4 us); perf: 55 % of the time in PSP's evaluation, 17 % in libm.
   Diagnostic changes to the netlist (never taken): 0.5 fF on every inner node of the one-shot, or of
   the other blocks, or the array's eight dummies taken out, or the MIM capacitors without their
   55 mOhm series resistance, each moved the stop to another pulse end (10.3 to 28.5 us) and none
