@@ -154,6 +154,13 @@ signoff/pending, the project's one list of what is not met or not built yet, whi
   co-simulation 30 ns after the clock edge, longer than the largest analog step, so that no
   output lands inside a step already taken (the co-simulation cannot take a step back). One
   mismatch sample's run stops with 'timestep too small' (signoff/pending, row testmode_mc).
+- CI of commit 39633ab failed its spec check after 5555 s, 16 % longer than this machine's whole
+  run of commit ba26de3 (80 minutes, the same netlists and decks): on CI's machine the self-test
+  runs go past their 30 minutes. Its printed lines do not name the failing row; the inference is
+  ours. So row testmode stands in signoff/pending as not measured within CI, though it is met on
+  this machine, where signoff then reports that pending row as having nothing under it. A fourth
+  look at the deck's numerics (docs/failures.md) found no faster setting that runs through and
+  counts right.
 - CI on commit 94dbc31 (23 December) passed in 79 minutes, with every self-test run then in
   signoff/pending.
 
