@@ -236,8 +236,9 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
 - At the crossing x_ff_wcs (ff, 70 C, 3.6 V with DVDD 1.08 V, passives wcs) rate_50n is 1.178 MHz
   against 1.2 (make crossings, 23 December, docs/crossings.md). Cause: the largest C2 (21.97 fC a
   pulse) together with the one-shot's T_r, which grows with VDD (291.8 ns there, against 225 to
-  240 ns at 3.0 V). Not mended: a T_r that does not follow VDD needs the one-shot's ramp
-  referred to a supply-independent level; it stands in signoff/pending.
+  240 ns at 3.0 V). A T_r that does not follow VDD needs the one-shot's ramp referred to a
+  supply-independent level; it stood in signoff/pending until the fix below (the ramp's trip
+  referred to VDD), 1.2555 MHz.
 - The inj deck's operating point (the core held by its 100 GOhm DC path) failed on the extracted core
   at ss_hot, ff_hot and in six of 40 samples (full run of 23 December). The stb deck's fix, a 1e9 H
   inductor beside the resistor, made the inj deck's transient stop with 'timestep too small' at 1 us
@@ -251,3 +252,16 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
 - Magic with the kit's technology gives a device whose source is its drain (the NMOS dummy on SUM)
   all of SUM's Metal1 as its source junction; SUM was kept on Metal2 to shrink it (1.12 um2,
   14.4 um), and the artefact still adds about 3.5 fA at tt and 14 fA at ss_hot to the leak figures.
+- The one-shot's T_r followed VDD (the cause of the rate_50n miss at x_ff_wcs above). Cause: the
+  timing ramp started at VDD and tripped an inverter at about VDD/2, so its swing, VDD - V_M, grew
+  with the supply: T_r 225 to 240 ns at 3.0 V against 278 to 292 ns at 3.6 V (make crossings, 23
+  December). Fix: the trip is a PMOS with its source on VDD, the rail the ramp starts from, against a
+  0.5 uA sink; it trips once VDD - X reaches about 1.0 V in DC (0.93 to 1.07 V over tt, ss 0 C, ss
+  70 C, ff 70 C at 0.5 uA/um, near the device's zero-TC density; about 1.3 V on the ramp with its
+  drain's own charging, ss 0 C, 3.0 V), whatever VDD, and C_H was refitted from 24 to 28 um2 (32 um2
+  gave 245.6 to 252.2 ns). The ramp's part (UP's width) is 169 to 172 ns at the four corners and T_r
+  225.5 to 232.5 ns (signoff sim tr, four corners, /work/runs/tr-a2); what still follows VDD is RST's
+  starved half-fall, kept as it is for the pedestal. rate_50n 1.2555 MHz at x_ff_wcs (signoff sim
+  crossings/crossings.toml i50 --corner x_ff_wcs, /work/runs/tr-xff2), 1.325 to 1.404 MHz at the four
+  corners with reset_settle 20.9 to 35.1 ns (signoff sim i50, /work/runs/tr-i50tt2, tr-i50c), 23
+  December.
