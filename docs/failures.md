@@ -262,6 +262,7 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   gave 245.6 to 252.2 ns). The ramp's part (UP's width) is 169 to 172 ns at the four corners and T_r
   225.5 to 232.5 ns (signoff sim tr, four corners, /work/runs/tr-a2); what still follows VDD is RST's
   starved half-fall, kept as it is for the pedestal. rate_50n 1.2555 MHz at x_ff_wcs (signoff sim
-  crossings/crossings.toml i50 --corner x_ff_wcs, /work/runs/tr-xff2), 1.325 to 1.404 MHz at the four
+  crossings/crossings.toml i50 --corner x_ff_wcs, /work/runs/tr-xff2; 1.277 MHz at x_ss_cold_3v6 and
+  1.328 MHz at x_fs_3v6, against 1.219 and 1.247 before, /work/runs/tr-xi50), 1.325 to 1.404 MHz at the four
   corners with reset_settle 20.9 to 35.1 ns (signoff sim i50, /work/runs/tr-i50tt2, tr-i50c), 23
   December.
