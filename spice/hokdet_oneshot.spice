@@ -17,7 +17,8 @@
 * (about 2.4 V tt, 2.10-2.62 V over corners, bench por) and VDD has stopped rising (below about 0.2 V/us);
 * then BV, charged from I_REF, releases it about 0.12 us later (review DR1).
 * Supply current: IT diode 1 uA + NMOS-side diode 1 uA + POR level detector 0.5 uA static; I_OS
-* 1 uA only during a pulse, the trip sink's 0.5 uA only at the ramp's end, the blanking's 0.5 uA only while RSTF is up.
+* 1 uA only during a pulse, the trip sink's 0.5 uA only at the ramp's end, the blanking's 0.5 uA
+* only while RSTF is up.
 * IT: hokdet_bias sinks 1 uA from IT; a PMOS diode to VDD holds it (docs/interfaces.md).
 .subckt hokdet_oneshot VDD VSS CUP CDN IT RST RSTB RSTF UP DN
 * ================= bias =================
@@ -25,13 +26,13 @@ xmpd IT IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1       $ IT diode, 1 uA: 0.5 uA/um
 xmpn VN IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1       $ 1 uA into the NMOS diode
 xmnd VN VN VSS VSS sg13_hv_nmos w=2u l=4u ng=1       $ NMOS diode for the sinks: 0.5 uA/um, gm/ID about 6 (tables: gmid_sg13_hv_nmos, L 4 um)
 * ================= timing ramp =================
-xmos XS VN VSS VSS sg13_hv_nmos w=2u l=4u ng=1       $ I_OS = 1 uA, same unit as xmnd; L 4 um: ro holds the current while X falls 1.2 V
+xmos XS VN VSS VSS sg13_hv_nmos w=2u l=4u ng=1       $ I_OS = 1 uA, same unit as xmnd; L 4 um: ro holds the current while X falls 1.4 V
 xmsw X Q XS VSS sg13_hv_nmos w=1u l=0.45u ng=1       $ ramp switch, closed while Q is high: R_on << ramp's 1/gm
 xmpc X Q VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1       $ precharge X to VDD while Q is low: 150 fF in a few ns
-xmch VSS X VSS VSS sg13_hv_nmos w=7u l=4u ng=1       $ C_H, NMOS in inversion (X above VDD - 1.4 V, 1.6 V at 3.0 V): 4.3 fF/um2 x 28 um2 = 120 fF; with X's 20 fF, T_r 230 ns at tt, 226-232 ns over the corners (32 um2 gave 250 ns)
+xmch VSS X VSS VSS sg13_hv_nmos w=7u l=4u ng=1       $ C_H, NMOS in inversion (X above VDD - 1.4 V, 1.6 V at 3.0 V): 4.3 fF/um2 x 28 um2 = 120 fF; with X's 20 fF, T_r 230 ns at tt, 225-233 ns over the corners (bench tr; 32 um2 gave 246-252 ns)
 * Trip: a PMOS referred to VDD, the rail that X starts from, against a 0.5 uA sink: TD rises once
 * V_SG = VDD - X reaches about 1.0 V, a fixed distance below VDD, so the ramp's length does not follow VDD
-xtdp TD X VDD VDD sg13_hv_pmos w=1u l=4u ng=1        $ trip device: 0.5 uA/um at L 4 um needs V_SG 0.93-1.07 V over ff 70 C to ss 0 C, 1.00 V tt (near its zero-TC density; DC sweep, tr-dev)
+xtdp TD X VDD VDD sg13_hv_pmos w=1u l=4u ng=1        $ trip device: 0.5 uA/um at L 4 um needs V_SG 0.93-1.07 V over ff 70 C to ss 0 C, 1.00 V tt (near its zero-TC density; a DC sweep of the device)
 xtds TD VN VSS VSS sg13_hv_nmos w=1u l=4u ng=1       $ its sink, 0.5 uA: half a unit of xmnd, as xdls; draws nothing while X is at VDD (TD at 0)
 xtbn TB TD VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1     $ TB = not TD, trip at about VDD/2 (PMOS 3x); L 1 um limits crowbar current on TD's slow rise
 xtbp TB TD VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
