@@ -265,4 +265,6 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   crossings/crossings.toml i50 --corner x_ff_wcs, /work/runs/tr-xff2; 1.277 MHz at x_ss_cold_3v6 and
   1.328 MHz at x_fs_3v6, against 1.219 and 1.247 before, /work/runs/tr-xi50), 1.325 to 1.404 MHz at the four
   corners with reset_settle 20.9 to 35.1 ns (signoff sim i50, /work/runs/tr-i50tt2, tr-i50c), 23
-  December.
+  December. At tt the pedestal is 0.046 and 0.098 mV (3.0, 3.6 V), q1n 19.83 fC, startup 0.721 us,
+  overload 0 wrong-sign pulses, 2 after, the period back within 1.65 % (signoff sim pedestal,
+  startup, overload --samples 0, /work/runs/tr-ped, tr-so; q1n from /work/runs/tr-qp).
