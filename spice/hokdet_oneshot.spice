@@ -53,7 +53,7 @@ xttp T TB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 * -- (2) level: diode stack from VDD into a 0.25 uA sink; the sense NMOS pulls E low once the
 * stack's foot PL2 passes its V_GS, i.e. VDD > V_DET
 xpla PL1 PL1 VDD VDD sg13_hv_pmos w=2u l=4u ng=1     $ 0.125 uA/um; long L: little process spread of V_ov. W sets V_DET with xplb and xple: 2u, 1u, 2u give 2.39 V tt, 2.10-2.62 V over the corners (bench por)
-xplb PL1 PL1 PL2 VSS sg13_hv_nmos w=1u l=4u ng=1   $ 0.25 uA/um, V_GS plus body effect; half of xpla's W: 5 x wider (all three) moves V_DET about 0.4 V down (bench por)
+xplb PL1 PL1 PL2 VSS sg13_hv_nmos w=1u l=4u ng=1   $ 0.25 uA/um, V_GS plus body effect; half of xpla's W: twice as wide (all three) moved V_DET about 230 mV down, ten times to 1.70 V at ff_hot (bench por, design failures)
 xpls PL2 VN VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1    $ stack sink, quarter unit of xmnd: 0.25 uA
 xple E PL2 VSS VSS sg13_hv_nmos w=2u l=4u ng=1       $ sense, 0.125 uA/um at trip (xplp's 0.25 uA), as xpla
 xplp E IT VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1      $ E pull-up, quarter unit of xmpd: 0.25 uA
