@@ -1,39 +1,43 @@
 overload: only right-sign pulses during and after an overload, and the 1 nA period back (R6, DR1)
 * Rows: overload_wrong (wrong_pulses), overload_recovery (pulses_after), overload_period
 * (period_err_pct).
-* One transient of the whole channel, four segments after the power-up: I_over for 1 us into SUM,
+* One transient of the whole channel, six segments after the power-up: I_over for 1 us into SUM,
 * then 1 nA of the same sign until the next segment:
-*   1  +20 uA at 4 us, +1 nA to 95 us      2  +5 uA at 95 us, +1 nA to 166 us
-*   3  -20 uA at 166 us, -1 nA to 257 us   4  -5 uA at 257 us, -1 nA to 328 us
+*   1  +20 uA at 4 us, +1 nA to 95 us      4  -20 uA at 257 us, -1 nA to 348 us
+*   2  +5 uA at 95 us, +1 nA to 166 us     5  -5 uA at 348 us, -1 nA to 419 us
+*   3  +40 uA at 166 us, +1 nA to 257 us   6  -40 uA at 419 us, -1 nA to 510 us
 * +I fires DN, -I fires UP. 20 uA is the project's overload current, past what the OTA sinks (about
-* 16 uA) or sources (8 uA) through the closed reset gate; 5 uA is one that it still holds. 1 us is
-* three resets at the overload's rate: the wrong-sign fault of review R6 shows from the second on.
-* A segment's 1 nA part lasts 90 us (1, 3) or 70 us (2, 4): the first pulse after an overload may
-* come up to about two periods late (charge left on SUM by the reset that the overload's end cuts
-* short moves V_amp by up to a threshold's distance), then two periods (1, 3) or one (2, 4) at up to
-* 21.7 fC a pulse.
+* 16 uA) or sources (8 uA) through the closed reset gate; 5 uA is one that it still holds; 40 uA
+* pulls SUM onto the clamp (hokdet_clamp) for -I. 1 us is three resets at the overload's rate: the
+* wrong-sign fault of review R6 shows from the second on.
+* A segment's 1 nA part lasts 90 us (1, 3, 4, 6) or 70 us (2, 5): the first pulse after an overload
+* may come up to about two periods late (charge left on SUM by the reset that the overload's end
+* cuts short moves V_amp by up to a threshold's distance), then two periods (1, 4, and 3, 6 with the
+* margin of the larger overload) or one (2, 5) at up to 21.7 fC a pulse.
 * wrong_pulses: rising edges of the other sign's output from the overload's start to the segment's
 *   end; the most over the segments.
 * pulses_after: rising edges of the right sign's output in the 50 us after the overload ends; the
 *   fewest over the segments.
 * period_err_pct: the first whole 1 nA period after the overload, p1 to p2 (p1 the first right-sign
 *   pulse rising after the overload has ended), against the steady 1 nA period of that sign, p2 to
-*   p3 of segment 1 or 3; |error| in %, the largest over the segments.
+*   p3 of segment 1 or 4; |error| in %, the largest over the segments.
 * Every pulse time is a measure bounded by its segment: a missing pulse fails its measure and stops
 * the run before anything is printed.
 .include $ROOT/spice/hokdet_channel.spice
 .include $ROOT/bench/inc/fixture.inc
 .include $ROOT/bench/inc/idle_test.inc
-.param te=10n ia=20u ib=5u ic=-20u id=-5u i1=1n
-iin 0 sum pwl(0 0 4u 0 {4u+te} {ia} 5u {ia} {5u+te} {i1}
-+ 95u {i1} {95u+te} {ib} 96u {ib} {96u+te} {i1}
-+ 166u {i1} {166u+te} {ic} 167u {ic} {167u+te} {-i1}
-+ 257u {-i1} {257u+te} {id} 258u {id} {258u+te} {-i1})
+.param te=10n ip20=20u ip5=5u ip40=40u in20=-20u in5=-5u in40=-40u i1=1n
+iin 0 sum pwl(0 0 4u 0 {4u+te} {ip20} 5u {ip20} {5u+te} {i1}
++ 95u {i1} {95u+te} {ip5} 96u {ip5} {96u+te} {i1}
++ 166u {i1} {166u+te} {ip40} 167u {ip40} {167u+te} {i1}
++ 257u {i1} {257u+te} {in20} 258u {in20} {258u+te} {-i1}
++ 348u {-i1} {348u+te} {in5} 349u {in5} {349u+te} {-i1}
++ 419u {-i1} {419u+te} {in40} 420u {in40} {420u+te} {-i1})
 xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .save v(up) v(dn) v(vdd)
 .control
-tran 20n 328u uic
-meas tran vdd_end find v(vdd) at=320u
+tran 20n 510u uic
+meas tran vdd_end find v(vdd) at=500u
 let th = vdd_end/2
 let n = length(time)
 let tt = time[1,n-1]
@@ -44,22 +48,37 @@ let ed = (hd[1,n-1] - hd[0,n-2]) gt 0.5
 let wrong_max = 0
 let after_min = 1e9
 let err_max = 0
-foreach seg 1 2 3 4
+foreach seg 1 2 3 4 5 6
+  * pos = 1 for the segments of +I (DN is the right sign)
   if $seg = 1
     let t_on = 4u
     let t_stop = 95u
+    let pos = 1
   end
   if $seg = 2
     let t_on = 95u
     let t_stop = 166u
+    let pos = 1
   end
   if $seg = 3
     let t_on = 166u
     let t_stop = 257u
+    let pos = 1
   end
   if $seg = 4
     let t_on = 257u
-    let t_stop = 328u
+    let t_stop = 348u
+    let pos = 0
+  end
+  if $seg = 5
+    let t_on = 348u
+    let t_stop = 419u
+    let pos = 0
+  end
+  if $seg = 6
+    let t_on = 419u
+    let t_stop = 510u
+    let pos = 0
   end
   let t_end = t_on + 1u + 10n
   let inseg = (tt gt t_on)*(tt lt t_stop)
@@ -68,7 +87,7 @@ foreach seg 1 2 3 4
   let p1 = -1
   let p2 = -1
   let p3 = -1
-  if t_on < 160u
+  if pos = 1
     let n_wrong = mean(eu*inseg)*(n-1)
     let n_after = mean(ed*in50)*(n-1)
     meas tran p1 when v(dn)=$&th rise=1 from=$&t_end to=$&t_stop
@@ -94,7 +113,7 @@ foreach seg 1 2 3 4
     quit 1
   end
   let t_first = p2 - p1
-  * the steady period of the sign, from segments 1 and 3 (a pulse stays high about 200 ns, so
+  * the steady period of the sign, from segments 1 and 4 (a pulse stays high about 200 ns, so
   * 50 ns after a pulse's edge the next rising edge is the next pulse)
   if $seg = 1
     let p2s = p2 + 50n
@@ -105,7 +124,7 @@ foreach seg 1 2 3 4
     end
     let t_ref_dn = p3 - p2
   end
-  if $seg = 3
+  if $seg = 4
     let p2s = p2 + 50n
     meas tran p3 when v(up)=$&th rise=1 from=$&p2s to=$&t_stop
     if p3 < 0
@@ -114,7 +133,7 @@ foreach seg 1 2 3 4
     end
     let t_ref_up = p3 - p2
   end
-  if t_on < 160u
+  if pos = 1
     let t_ref = t_ref_dn
   else
     let t_ref = t_ref_up

@@ -11,6 +11,7 @@
 .include hokdet_injector.spice
 .include hokdet_lsup.spice
 .include hokdet_lsdn.spice
+.include hokdet_clamp.spice
 
 .subckt hokdet_channel VDD DVDD VSS VREF VH VL IREF SUM UP DN STB_LV POL_LV UPDN_LV
 xbias VDD VSS IREF ib_ota ib_cup ib_cdn it hokdet_bias
@@ -23,6 +24,9 @@ xcup VDD VSS amp VH cup ib_cup hokdet_comp
 xcdn VDD VSS VL amp cdn ib_cdn hokdet_comp
 xos VDD VSS cup cdn it rst rstb rstf UP DN hokdet_oneshot
 xinj VDD VSS VREF SUM stb pol hokdet_injector
+* clamp on SUM: holds SUM near 0.2 V, not -0.8 V, when an overload draws more than the OTA sources
+* (review R6, -40 uA)
+xclamp SUM VREF VDD VSS hokdet_clamp
 xlss STB_LV stb VDD DVDD VSS hokdet_lsup
 xlsp POL_LV pol VDD DVDD VSS hokdet_lsup
 * UP or DN for the sequencer's count: a 3.3 V NOR and inverter. Their only load is one hokdet_lsdn
