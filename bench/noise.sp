@@ -2,7 +2,8 @@ noise: input-referred noise of the core with the 1 pF detector: integrating nois
 * Row: noise (irn_e): an estimate from .noise plus the reset term (ngspice has no periodic noise
 * analysis and its devices are silent in transient).
 * The core with both real comparators on AMP, AMP joined to FB as in the channel, the 1 pF detector
-* on SUM, biased by hokdet_bias from I_REF. Two states, each from its own operating point:
+* and the clamp on SUM, biased by hokdet_bias from I_REF. Two states, each from its own operating
+* point:
 * - integrating: reset open (RST = RSTF = 0, RSTB = VDD, each through 1 kOhm); DC point from a
 *   noiseless 10 GOhm bench resistor FB to SUM (review DR7): the deck stops with no figure unless
 *   V_amp sits within 5 mV of VREF. .noise at V_amp from 1 kHz to 1 GHz (every device of the core,
@@ -13,11 +14,11 @@ noise: input-referred noise of the core with the 1 pF detector: integrating nois
 *   reset gates' thermal noise and the OTA's own, band-limited by the loop). Times C_SUM it is the
 *   reset term, reset_e (review R3).
 * C_SUM, the summing node's whole capacitance: C_det plus what a replica core shows at its SUM at the
-*   operating point (C2, the OTA's input, the reset gates' junctions and the strays). The replica is
-*   a second hokdet_core with its own hokdet_bias, its AMP and FB held at VREF's level and its SUM
-*   driven by a source at that level with a 10 kHz signal: the OTA sits at its working point with
-*   VREF still, as when the reset opens, so the input pair's tail moves as it does for a
-*   differential step. C_SUM = C_det + |i(vsum_r)|/(2 pi f v). (A signal on VREF instead moves the
+*   operating point (C2, the OTA's input, the reset gates' junctions, the clamp and the strays). The
+*   replica is a second hokdet_core and hokdet_clamp with its own hokdet_bias, its AMP and FB held at
+*   VREF's level and its SUM driven by a source at that level with a 10 kHz signal: the OTA sits at
+*   its working point with VREF still, as when the reset opens, so the input pair's tail moves as it
+*   does for a differential step. C_SUM = C_det + |i(vsum_r)|/(2 pi f v). (A signal on VREF instead moves the
 *   pair in common mode and misses most of its gate capacitance.)
 * C2 is taken at the corner from a bench replica of the array's unit (same cap_cmim, 8.11 x 8.11 um).
 * irn_e = sqrt(ota_e^2 + reset_e^2). ktc_e, sqrt(k T C_SUM)/q, is printed beside reset_e for scale.
@@ -30,6 +31,7 @@ noise: input-referred noise of the core with the 1 pF detector: integrating nois
 * resistor's 10 GOhm: the AC and noise runs see the resistor. It is ideal and makes no noise.
 .include $ROOT/spice/hokdet_core.spice
 .include $ROOT/spice/hokdet_comp.spice
+.include $ROOT/spice/hokdet_clamp.spice
 vvdd vdd 0 {vdd}
 * references as bench DAC outputs: 1 kOhm with 10 nF
 vref_s vref_s 0 1.0
@@ -59,6 +61,8 @@ rrstf rstf_s rstf 1k
 cdet sum 0 1p
 iin 0 sum dc 0 ac 1
 xcore vdd 0 vref sum amp amp rst rstb rstf ib hokdet_core
+* the clamp on SUM, as the channel joins it
+xclamp sum vref vdd 0 hokdet_clamp
 * DC path FB to SUM, noiseless (review DR7)
 rdc amp sum 10G noisy=0
 * DC-only path for the operating point (see above)
@@ -77,6 +81,7 @@ vrst_r rst_r 0 0
 vrstb_r rstb_r 0 {vdd}
 vrstf_r rstf_r 0 0
 xcore_r vdd 0 vref_r sum_r fb_r fb_r rst_r rstb_r rstf_r ib_r hokdet_core
+xclamp_r sum_r vref_r vdd 0 hokdet_clamp
 * C2 replica, to read the unit's capacitance at the corner
 vc2 nc2 0 dc 0 ac 1
 xc2r nc2 0 cap_cmim w=8.11u l=8.11u

@@ -1,7 +1,7 @@
 pedestal: V_amp's step across a reset with no input current (review DR3)
 * Row: pedestal (ped_abs_mv), at VDD 3.0 and 3.6 V.
-* The core with the 1 pF detector on SUM, AMP joined to FB as in the channel, both real comparators on
-* AMP, biased by hokdet_bias from I_REF; no input current. The reset lines come from the real
+* The core with the 1 pF detector and the clamp on SUM, AMP joined to FB as in the channel, both real
+* comparators on AMP, biased by hokdet_bias from I_REF; no input current. The reset lines come from the real
 * hokdet_oneshot, fired by CUP (at 5 us) and then CDN (at 6.5 us), each a comparator-like 40 ns high
 * level through 1 kOhm with 1 ns edges. The supply ramps in 1 us from every node at 0 V (uic; the
 * reference capacitors start at their levels), so the power-on reset sets the latches.
@@ -15,6 +15,7 @@ pedestal: V_amp's step across a reset with no input current (review DR3)
 .include $ROOT/spice/hokdet_comp.spice
 .include $ROOT/spice/hokdet_oneshot.spice
 .include $ROOT/spice/hokdet_bias.spice
+.include $ROOT/spice/hokdet_clamp.spice
 vvdd vdd 0 pwl(0 0 1u {vdd})
 * references as bench DAC outputs, 1 kOhm with 10 nF, present from the start (their RC is 10 us)
 vref_s vref_s 0 1.0
@@ -33,6 +34,8 @@ riref vdd iref 1G
 cdet sum 0 1p
 xbias vdd 0 iref ib_ota ib_cup ib_cdn it hokdet_bias
 xcore vdd 0 vref sum amp amp rst rstb rstf ib_ota hokdet_core
+* the clamp on SUM, as the channel joins it
+xclamp sum vref vdd 0 hokdet_clamp
 xcup vdd 0 amp vh cup_c ib_cup hokdet_comp
 xcdn vdd 0 vl amp cdn_c ib_cdn hokdet_comp
 xos vdd 0 cup cdn it rst rstb rstf up dn hokdet_oneshot

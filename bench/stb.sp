@@ -1,7 +1,7 @@
 stb: phase margin of the core's loop, reset closed and reset open (integrating)
 * Rows: pm_reset (pm_reset_deg), pm_integrate (pm_int_deg).
-* The core with the 1 pF detector on SUM and both real comparators on AMP; loop broken between
-* AMP and FB by Tian's method: probe source vpr (AMP to FB) and current source ipr (into AMP), two
+* The core with the 1 pF detector and the clamp on SUM and both real comparators on AMP; loop broken
+* between AMP and FB by Tian's method: probe source vpr (AMP to FB) and current source ipr (into AMP), two
 * AC runs; T = -1/(1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)), v = V(AMP), i = I(vpr), 1 = voltage run,
 * 2 = current run (checked against an analytic loop: error below 1e-8).
 * DC path while integrating: a noiseless 10 GOhm bench resistor from FB to SUM (review DR7); each
@@ -16,6 +16,7 @@ stb: phase margin of the core's loop, reset closed and reset open (integrating)
 * pm = 180 + phase(T) at |T| = 1 (phase unwrapped, 0 at DC); the loop must cross unity once, falling.
 .include $ROOT/spice/hokdet_core.spice
 .include $ROOT/spice/hokdet_comp.spice
+.include $ROOT/spice/hokdet_clamp.spice
 vvdd vdd 0 {vdd}
 * references as bench DAC outputs: 1 kOhm with 10 nF
 vref_s vref_s 0 1.0
@@ -44,6 +45,8 @@ rrstf rstf_s rstf 1k
 * detector: the collecting electrode, 1 pF
 cdet sum 0 1p
 xcore vdd 0 vref sum amp fb rst rstb rstf ib hokdet_core
+* the clamp on SUM, as the channel joins it
+xclamp sum vref vdd 0 hokdet_clamp
 * DC path FB to SUM, noiseless (review DR7)
 rdc fb sum 10G noisy=0
 * DC-only path for the operating point (see above)
