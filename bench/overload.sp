@@ -3,9 +3,13 @@ overload: only right-sign pulses during and after an overload, and the 1 nA peri
 * (period_err_pct).
 * One transient of the whole channel, six segments after the power-up: I_over for 1 us into SUM,
 * then 1 nA of the same sign until the next segment:
-*   1  +20 uA at 4 us, +1 nA to 95 us      4  -20 uA at 257 us, -1 nA to 348 us
-*   2  +5 uA at 95 us, +1 nA to 166 us     5  -5 uA at 348 us, -1 nA to 419 us
-*   3  +40 uA at 166 us, +1 nA to 257 us   6  -40 uA at 419 us, -1 nA to 510 us
+*   1  +20 uA at 4 us, +1 nA to 95 us      4  -20 uA at 267 us, -1 nA to 358 us
+*   2  +5 uA at 95 us, +1 nA to 166 us     5  -5 uA at 358 us, -1 nA to 429 us
+*   3  +40 uA at 166 us, +1 nA to 257 us   6  -40 uA at 429 us, -1 nA to 520 us
+* At the change of sign, -1 nA runs for 10 us (257 to 267 us) before segment 4: AMP then ramps away
+* from VL. Without it, at ff_hot a DN pulse was due at 257.0 us from the +1 nA, with AMP 7 mV above
+* VL's trip, and the -20 uA step's first nanoseconds (AMP follows SUM down through C2 before the OTA
+* answers) fired it at 257.008 us, inside segment 4's window (design failures).
 * +I fires DN, -I fires UP. 20 uA is the project's overload current, past what the OTA sinks (about
 * 16 uA) or sources (8 uA) through the closed reset gate; 5 uA is one that it still holds; 40 uA
 * pulls SUM onto the clamp (hokdet_clamp) for -I. 1 us is three resets at the overload's rate: the
@@ -30,14 +34,15 @@ overload: only right-sign pulses during and after an overload, and the 1 nA peri
 iin 0 sum pwl(0 0 4u 0 {4u+te} {ip20} 5u {ip20} {5u+te} {i1}
 + 95u {i1} {95u+te} {ip5} 96u {ip5} {96u+te} {i1}
 + 166u {i1} {166u+te} {ip40} 167u {ip40} {167u+te} {i1}
-+ 257u {i1} {257u+te} {in20} 258u {in20} {258u+te} {-i1}
-+ 348u {-i1} {348u+te} {in5} 349u {in5} {349u+te} {-i1}
-+ 419u {-i1} {419u+te} {in40} 420u {in40} {420u+te} {-i1})
++ 257u {i1} {257u+te} {-i1}
++ 267u {-i1} {267u+te} {in20} 268u {in20} {268u+te} {-i1}
++ 358u {-i1} {358u+te} {in5} 359u {in5} {359u+te} {-i1}
++ 429u {-i1} {429u+te} {in40} 430u {in40} {430u+te} {-i1})
 xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .save v(up) v(dn) v(vdd)
 .control
-tran 20n 510u uic
-meas tran vdd_end find v(vdd) at=500u
+tran 20n 520u uic
+meas tran vdd_end find v(vdd) at=510u
 let th = vdd_end/2
 let n = length(time)
 let tt = time[1,n-1]
@@ -66,18 +71,18 @@ foreach seg 1 2 3 4 5 6
     let pos = 1
   end
   if $seg = 4
-    let t_on = 257u
-    let t_stop = 348u
+    let t_on = 267u
+    let t_stop = 358u
     let pos = 0
   end
   if $seg = 5
-    let t_on = 348u
-    let t_stop = 419u
+    let t_on = 358u
+    let t_stop = 429u
     let pos = 0
   end
   if $seg = 6
-    let t_on = 419u
-    let t_stop = 510u
+    let t_on = 429u
+    let t_stop = 520u
     let pos = 0
   end
   let t_end = t_on + 1u + 10n

@@ -251,3 +251,22 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
 - Magic with the kit's technology gives a device whose source is its drain (the NMOS dummy on SUM)
   all of SUM's Metal1 as its source junction; SUM was kept on Metal2 to shrink it (1.12 um2,
   14.4 um), and the artefact still adds about 3.5 fA at tt and 14 fA at ss_hot to the leak figures.
+- The clamp on SUM against -40 uA (hokdet_clamp, in the channel; review R6). A first cut, an NMOS with
+  gate and drain on VREF and source on SUM, held SUM at 0.16 V and fired no DN pulse at -40 uA, but
+  its 32 to 40 uA came from VREF: VREF (1 kOhm and 10 nF, a DAC output) dipped 2.1 mV and recovered
+  over its 10 us, and SUM, following it, put about 1.5 fC into the first 1 nA period: 18.29 us
+  against 19.8 us, 7.7 % (development deck at tt, 23 December). Cause: a clamp to a reference loads
+  the reference. Fix: the same device with its drain on VDD (a source follower), VREF carrying only
+  its gate: SUM at 0.20 V, VREF within 0.05 mV, the first period 0.32 % off (signoff sim overload,
+  tt). The +40 uA segment shows the same mechanism without a clamp: SUM stops near 1.96 V on the
+  reset gate's PMOS diffusions into their n-well at VREF, VREF rises 2.2 mV, and the first period
+  is 8.1 % short at tt (1.1 to 1.6 % at ss_cold, ss_hot, ff_hot, first bench); no MOS clamp that turns on short of
+  those junctions stays inside SUM's leakage budget (estimate, from the subthreshold slope).
+- The first six-segment overload bench counted one wrong-sign pulse at ff_hot, in the -20 uA segment
+  (signoff sim overload, ss_cold, ss_hot, ff_hot, 23 December; 0 at the other corners). Cause: the
+  bench, not the clamp. The segment began at 257 us straight after +1 nA, when a DN pulse of that
+  +1 nA was due (AMP 7 mV above VL's trip); the -20 uA step's first nanoseconds, before the OTA
+  answers, pull AMP down with SUM through C2, and fired it at 257.008 us, inside the segment's window
+  (development deck of the same netlist to 300 us; the same -20 uA alone at ff_hot fires no DN
+  pulse, with or without the clamp). Fix: at the change of sign -1 nA runs for 10 us before the
+  -20 uA segment, so AMP ramps away from VL first; the row's window and limit are unchanged.
