@@ -269,4 +269,7 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   answers, pull AMP down with SUM through C2, and fired it at 257.008 us, inside the segment's window
   (development deck of the same netlist to 300 us; the same -20 uA alone at ff_hot fires no DN
   pulse, with or without the clamp). Fix: at the change of sign -1 nA runs for 10 us before the
-  -20 uA segment, so AMP ramps away from VL first; the row's window and limit are unchanged.
+  -20 uA segment, so AMP ramps away from VL first; the row's window and limit are unchanged. With it:
+  0 wrong-sign pulses, 2 pulses after, worst period 8.12 % (tt, the +40 uA segment) and 1.59 %
+  (ff_hot) (signoff sim overload --corner tt,ff_hot, 23 December); ss_cold and ss_hot were run only
+  on the bench before this change (0, 2, 1.11 and 1.14 %).
