@@ -293,3 +293,25 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   December. At tt the pedestal is 0.046 and 0.098 mV (3.0, 3.6 V), q1n 19.83 fC, startup 0.721 us,
   overload 0 wrong-sign pulses, 2 after, the period back within 1.65 % (signoff sim pedestal,
   startup, overload --samples 0, /work/runs/tr-ped, tr-so; q1n from /work/runs/tr-qp).
+- The clamp on SUM against -40 uA (hokdet_clamp, in the channel; review R6). A first cut, an NMOS with
+  gate and drain on VREF and source on SUM, held SUM at 0.16 V and fired no DN pulse at -40 uA, but
+  its 32 to 40 uA came from VREF: VREF (1 kOhm and 10 nF, a DAC output) dipped 2.1 mV and recovered
+  over its 10 us, and SUM, following it, put about 1.5 fC into the first 1 nA period: 18.29 us
+  against 19.8 us, 7.7 % (development deck at tt, 23 December). Cause: a clamp to a reference loads
+  the reference. Fix: the same device with its drain on VDD (a source follower), VREF carrying only
+  its gate: SUM at 0.20 V, VREF within 0.05 mV, the first period 0.32 % off (signoff sim overload,
+  tt). The +40 uA segment shows the same mechanism without a clamp: SUM stops near 1.96 V on the
+  reset gate's PMOS diffusions into their n-well at VREF, VREF rises 2.2 mV, and the first period
+  is 8.1 % short at tt (1.1 to 1.6 % at ss_cold, ss_hot, ff_hot, first bench); no MOS clamp that turns on short of
+  those junctions stays inside SUM's leakage budget (estimate, from the subthreshold slope).
+- The first six-segment overload bench counted one wrong-sign pulse at ff_hot, in the -20 uA segment
+  (signoff sim overload, ss_cold, ss_hot, ff_hot, 23 December; 0 at the other corners). Cause: the
+  bench, not the clamp. The segment began at 257 us straight after +1 nA, when a DN pulse of that
+  +1 nA was due (AMP 7 mV above VL's trip); the -20 uA step's first nanoseconds, before the OTA
+  answers, pull AMP down with SUM through C2, and fired it at 257.008 us, inside the segment's window
+  (development deck of the same netlist to 300 us; the same -20 uA alone at ff_hot fires no DN
+  pulse, with or without the clamp). Fix: at the change of sign -1 nA runs for 10 us before the
+  -20 uA segment, so AMP ramps away from VL first; the row's window and limit are unchanged. With it:
+  0 wrong-sign pulses, 2 pulses after, worst period 8.12 % (tt, the +40 uA segment) and 1.59 %
+  (ff_hot) (signoff sim overload --corner tt,ff_hot, 23 December); ss_cold and ss_hot were run only
+  on the bench before this change (0, 2, 1.11 and 1.14 %).
