@@ -27,7 +27,7 @@ item stands in signoff/pending.
 | R3 noise estimate leaves out part of SUM | the reset term from a .noise run of the reset state at SUM times C_SUM from a replica core at the operating point | row noise, printing ota_e, reset_e, ktc_e and C_SUM | 1249 to 1408 e- at the four corners, C_SUM 1.63 to 1.65 pF, reset_e 1072 to 1231 e- (signoff sim noise, 23 December, extracted core, the comparator that stands) |
 | R4 pedestal a cancellation with one sigma of margin | dummies of the same devices on the complementary edge (a PMOS dummy for the PMOS half) | row pedestal_mc (10 samples, every corner, both supply ends) | at most 0.645 mV over 80 runs (see DR3) |
 | R5 the supply reaches SUM | a 50 mV VDD step in 10 ns while integrating at 1 nA | rows supply_step_resets, supply_step_period (bench supply, every corner) | no reset fired; periods within 0.24 to 0.38 % (signoff sim supply, four corners, 23 December, schematic core) |
-| R6 an overload counts the wrong sign | re-arm only on a comparator seen low after the reset, else after about 100 ns of blanking | rows overload_wrong, overload_recovery, overload_period (bench overload: +-20 and +-5 uA, both signs, every corner) | 0 wrong-sign pulses, 2 pulses after, period back within 0.12 to 1.26 % (signoff sim overload, four corners, 23 December, schematic core); -40 uA still fires DN pulses (pending) |
+| R6 an overload counts the wrong sign | re-arm only on a comparator seen low after the reset, else after about 100 ns of blanking | rows overload_wrong, overload_recovery, overload_period (bench overload: +-20 and +-5 uA, both signs, every corner) | 0 wrong-sign pulses, 2 pulses after, period back within 0.12 to 1.26 % (signoff sim overload, four corners, 23 December, schematic core); -40 uA fired DN pulses: mended by a clamp on SUM (hokdet_clamp, a source follower from VDD with its gate on VREF) and +-40 uA segments added to the bench: 0 wrong-sign pulses, 2 after, worst period 8.12 % (tt, +40 uA) and 1.59 % (ff_hot) (signoff sim overload --corner tt,ff_hot, 23 December); ss_cold and ss_hot in the full run |
 | R7 smaller items | the one-shot's load file; references ramping with VDD; gross leakage; the power-on reset's level; device comments | oneshot_loads.inc follows the reset gate; row startup_refs; rows sum_leak_gross_*; rows por_level and por_floor_* (bench por); the reset gate's comments hold one reason each, history in design failures | the power-on reset's level detector's devices twice as wide: V_DET falling 2.39 V tt, 2.62 V ss_cold, 2.44 V ss_hot, 2.10 V ff_hot, at least 376 mV under 3.0 V, and each above a supply at which q1n still gave 17.7 to 21.9 fC at that corner (signoff sim por, four corners; q1n --at vdd, 23 December); startup 0.721 us and power 0.2217 mW at tt unchanged (signoff sim startup power); under mismatch, 10 samples at each corner, V_DET falling 2.093 to 2.654 V, sigma 13.6 mV, every sample inside its corner's bounds, the floors by 2 to 3.2 sigma (signoff sim por --samples 10, four corners, 23 December; no mismatch row yet) |
 
 The second review's cases were checked by the runs named above rather than by reading alone. Case
