@@ -7,7 +7,9 @@ spice/hokdet_comp.spice is the one before it, whose trip sigma is about 2.7 mV; 
 holds it to the window below and stands in signoff/pending until a matched comparator with a small
 input capacitance replaces it. A second matched design, large source followers in front of that
 pair, met the window but missed both delay rows and the channel's pedestal, and was not taken
-(docs/failures.md). The window's derivation holds for any comparator.
+(docs/failures.md). A third, auto-zeroed during the reset (branch wip-comp3), held every sample in
+the window at the four corners but its sigma at ff_hot is 0.95 mV; it was run on the channel at tt
+only and is not merged (docs/failures.md). The window's derivation holds for any comparator.
 
 The comparator trips delta inside its threshold (VH - delta for comp_up, VL + delta for comp_dn),
 delta = 7 mV nominal, set by the input pair's finger ratio (10/9 in the comparator that stands). Row comp_shift holds the nominal

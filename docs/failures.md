@@ -315,3 +315,42 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   0 wrong-sign pulses, 2 pulses after, worst period 8.12 % (tt, the +40 uA segment) and 1.59 %
   (ff_hot) (signoff sim overload --corner tt,ff_hot, 23 December); ss_cold and ss_hot were run only
   on the bench before this change (0, 2, 1.11 and 1.14 %).
+- The comparator's offset stored during the reset (review R1, third attempt, branch wip-comp3), first
+  cut: input capacitors C_a, C_b in front of the comparator that stood, stage 1 auto-zeroed drain to
+  gate, stage 2 (the mirror stage) behind coupling capacitors whose far plates were tied to a bias
+  during the auto-zero, the trip shift from C_b / (C_a + C_b) times VH - VREF. Trip sigma 3.08 mV
+  over 10 samples at tt, shift 1.5 to 11.2 mV, i_ua 21 uA (signoff sim comp --corner tt --samples 10,
+  /work/runs/comp3-d1, 23 December). Causes: (1) stage 2's own offset (about 5 mV sigma at its
+  gates, from its PMOS mirror and NMOS devices) is not inside any stored loop and reached the input
+  divided only by stage 1's gain (about 6) and the two capacitive divisions (0.8 and 0.6-0.75);
+  (2) the release of stage 1's drain-to-gate switches left 3 to 9 mV at the gates, different by side
+  in each sample (stored by the coupling capacitors, as meant); (3) the bench measured the current
+  with OUT only just past the trip, where the first inverter conducts. Fix: a third stage (stage 2 the
+  same as stage 1 at 2 uA, the mirror stage behind a second pair of coupling capacitors, its gates
+  tied to VE until T_C), stages 1 and 2 at 0.7 cross-coupling, and the current taken 20 mV past the
+  trip: sigma 0.886 mV over 10 samples at tt, shift 6.0 to 8.5 mV, every comp row met at tt
+  (/work/runs/comp3-d2). A fourth timer level that moved C_a's plates 30 ns after the last tie
+  (a true break before make) changed the shift by under 0.1 mV in two samples and lengthened the
+  auto-zero to 210 ns (T_r is 228 ns at its least), so it was not taken. What is left is stage 3's
+  offset (3 to 8 mV at its gates) over the gain of stages 1 and 2 at their stored points, which is
+  low (stage 2 gain 3 to 4) because stage 2's own offset, stored at its output, puts it 30 to 60 mV
+  off balance.
+- The auto-zeroed comparator (third attempt, as it stands on branch wip-comp3) misses review R1 at
+  ff_hot: trip sigma 0.95 mV over 10 samples against 0.8 mV (0.68, 0.51 and 0.63 mV at tt, ss_cold
+  and ss_hot; every sample of the 40 in 5.36 to 8.11 mV, inside the 3 to 15 mV window; signoff sim
+  comp, four corners, 10 samples, /work/runs/comp3-mc4b, 23 December). Cause as above: stage 3's
+  offset over stage 2's low gain at its stored point; at 70 C the stages' gain is lower still (gain
+  row 75 dB at ff_hot against 97 to 102 dB elsewhere). Also seen and not understood: the trip after
+  one reset differs from the trip after another by up to about 1 mV in single samples (the slow-ramp
+  delay, taken across two resets, reads -48 to +93 ns under mismatch), and the tt sigma read
+  0.886 mV with the bench's first start (an operating point with the gates floating) against
+  0.684 mV with the supply ramped from 0, for the same seeds. The bench's first start also failed
+  its operating point at ff_hot ('timestep too small' after gmin and source stepping): fixed by the
+  ramped start. Ways left: stage 2 with a better-matched pair (its offset, stored at its output, sets
+  its gain), a fourth stored stage, or more current in stage 3 (1.6 uA of the 12 uA budget is left).
+- The auto-zeroed comparator was not merged into the channel in this landing: on the channel it was
+  run at tt only (q1n, i50, pedestal, tr, stb, noise: every row met; reset_settle 143 ns against
+  about 21 ns before, V_amp's last entry into +-2 mV coming after the auto-zero's end), not at the
+  other corners nor under mismatch, nor with the self-test; its stored offsets sit on floating
+  gates held by switch junctions, and at 1 pA a reset comes only every 20 ms, a drift not yet
+  estimated. It stays on branch wip-comp3; the comparator that stands is the one before it.
