@@ -354,3 +354,12 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   other corners nor under mismatch, nor with the self-test; its stored offsets sit on floating
   gates held by switch junctions, and at 1 pA a reset comes only every 20 ms, a drift not yet
   estimated. It stays on branch wip-comp3; the comparator that stands is the one before it.
+- The self-test under mismatch fails a sample: in the .ci/run of commit 8f55da8 on this machine (23
+  December) mismatch sample 6 at tt counted 25 UP pulses and 31 DN (row testmode_mc, 28 to 36),
+  equal to the analog counts, so the count is right and the channel made too few pulses. Cause, by
+  the comparator's window (docs/comparator.md), not yet shown on this sample's own comparator: a
+  trip shift under 2.75 mV lets two packets miss the threshold now and then, and a pulse then takes
+  three (64 packets over 25 pulses is 2.56 a pulse); the comp bench's sample 6 at tt trips at
+  -0.25 mV. Not mended: it is review R1 (row comp_shift_mc, pending after three attempts). In the same
+  run every self-test run took 28.7 minutes or more; tt, ss_cold and seven samples were stopped at
+  30 minutes (row testmode, pending).
