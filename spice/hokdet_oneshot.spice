@@ -35,9 +35,9 @@ xmch VSS X VSS VSS sg13_hv_nmos w=7u l=4u ng=1       $ C_H, NMOS in inversion (X
 xtdp TD X VDD VDD sg13_hv_pmos w=1u l=4u ng=1        $ trip device: 0.5 uA/um at L 4 um needs V_SG 0.93-1.07 V over ff 70 C to ss 0 C, 1.00 V tt (near its zero-TC density; a DC sweep of the device)
 xtds TD VN VSS VSS sg13_hv_nmos w=1u l=4u ng=1       $ its sink, 0.5 uA: half a unit of xmnd, as xdls; draws nothing while X is at VDD (TD at 0)
 xtbn TB TD VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1     $ TB = not TD, trip at about VDD/2 (PMOS 3x); L 1 um limits crowbar current on TD's slow rise
-xtbp TB TD VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
+xtbp TB TD VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1     $ 3x the NMOS: the trip near VDD/2; L 1 um as xtbn
 xttn T TB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ T = TD restored, high at the trip: resets the latches
-xttp T TB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xttp T TB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1      $ 2x the NMOS, minimum L: a sharp edge into the latches
 * ================= power-on reset =================
 * Holds POR high (RST high, latches reset) while any of these holds, then releases about 0.12 us
 * after the last one clears (BV charged from I_REF): (1) the bias current does not flow (VDD below about 2 V): nothing
