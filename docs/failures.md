@@ -249,6 +249,39 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   removed it; with the 10 nF references at 100 pF it stopped at 22.1 us; 'resume' after the stop
   does not continue an aborted transient. Cause not found: the stops follow no one device, and any
   change of the trajectory moves them. Not mended: the deck keeps the tolerances that run through.
+- Fifth look at the self-test's numerics (ngspice alone, one thread, the 8-packet deck at tt as
+  signoff writes it, 23 and 24 December; runs in /work/runs/tmsa, not kept in the project):
+  - Where the time goes: 26 020 accepted and 10 833 rejected time points, 124 837 Newton
+    iterations, 2 668 equations; the devices' load is 253 of the 302 s. A reset costs about 1 430
+    points (the 720 ns after UP or DN rises), an STB edge about 490; at 64 packets a sign that is
+    about 90 000 and 98 000 points.
+  - The stops are in the analog circuit, not in the co-simulation: the same deck with STB from a
+    pulse source through the same kit buffer and no XSPICE device at all, at the deck's own
+    tolerances, stopped with 'timestep too small' at 16.35 us after three UP pulses. The deck's
+    tolerances run through on the deck's own trajectory; they do not make the circuit's transient
+    safe, which is what the stop of mismatch sample 10 at 124.6 us in CI showed.
+  - Without the co-simulation and at ngspice's default tolerances it stops at 3.05 us, as RST's
+    starved fall passes 0.84 V at the end of the power-on reset. itl4 at 40, 100 or 200 gives the
+    very same time points and stop, so it is not a slow Newton convergence; trtol 1000, which leaves
+    almost no truncation rejects (16), stops at 6.80 us. A Newton failure on one step, then every
+    retry at an eighth of the step failing down to 2.5e-20 s.
+  - A reading of ngspice's source, not a test: its OSDI load (src/osdi/osdiload.c) takes each
+    iteration's start from the previous iterate, and its transient loop (dctran.c) cuts the step
+    by 8 after a failed solve without going back to the last accepted solution; the PSP devices
+    then restart from the failed iterate. This may be why one failure is never recovered; it is an
+    inference, not shown.
+  - The truncation tolerance, not Newton's noise, sets the points: a tighter Newton at the same
+    truncation tolerance (reltol 1e-5, abstol 1e-14, trtol 200; and reltol 3e-5 with trtol 67)
+    gave 25 951 and 25 922 accepted points (4 and 4 pulses, equal). Twice the truncation tolerance
+    (reltol 1e-5, trtol 400) counted 5 UP pulses from 8 packets (4 at the deck's tolerances) and
+    stopped at 25.3 us: the deck's truncation tolerance is the loosest one seen to count right.
+  - The event side costs nothing worth having: without the eleven 0/1 V state bridges, 25 940
+    points; with 1 ns edges on the sequencer's output bridges, 26 621.
+  - Cause of the cost: the number of transitions a packet and a reset make (every logic edge costs
+    tens of points at the truncation tolerance that counts right) and the number of PSP devices.
+    A faster self-test needs fewer transitions and fewer devices in the blocks, not other solver
+    settings. Not mended: the deck is unchanged; rows testmode and testmode_mc stay in
+    signoff/pending.
 - The power-on reset's level threshold sat 150 mV under the lowest supply at ss 0 C (2.85 V; review
   R7). Fix: the detector's three devices twice as wide (lower current density, V_DET about 230 mV
   lower at every corner): 2.10 to 2.62 V over the four corners (signoff sim por, 23 December). Ten
@@ -354,6 +387,15 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   other corners nor under mismatch, nor with the self-test; its stored offsets sit on floating
   gates held by switch junctions, and at 1 pA a reset comes only every 20 ms, a drift not yet
   estimated. It stays on branch wip-comp3; the comparator that stands is the one before it.
+  Its cost in the self-test, measured after this landing on the 8-packet deck at tt (signoff sim
+  testmode --at npk=8, 24 December, branch wip-comp3 at its merge of main, /work/runs/tmc3-tm8):
+  451 s against 265 s with the comparator that stands (/work/runs/tm8-prof, 23 December), 4 and 4
+  pulses in both; 30 210 accepted time points against 26 019 (+16 %). The second run shared the
+  machine with five other runs and the first with none, so part of the time is the machine's; the
+  points are not. Each comparator carries 76 devices against 20, about 36 of them its own
+  three-phase timing. At 64 packets a sign the self-test would run well past the bench's 30
+  minutes: an auto-zeroed comparator for this channel has to be lean in devices and in transitions
+  a reset (one timing for both comparators, for example), or the self-test can't be measured.
 - The self-test under mismatch fails a sample: in the .ci/run of commit 8f55da8 on this machine (23
   December) mismatch sample 6 at tt counted 25 UP pulses and 31 DN (row testmode_mc, 28 to 36),
   equal to the analog counts, so the count is right and the channel made too few pulses. Cause, by
