@@ -158,13 +158,15 @@ signoff/pending, the project's one list of what is not met or not built yet, whi
   mismatch sample's run stops with 'timestep too small' (signoff/pending, row testmode_mc).
 - CI of commit 39633ab failed its spec check after 5555 s, 16 % longer than this machine's whole
   run of commit ba26de3 (80 minutes, the same netlists and decks): on CI's machine the self-test
-  runs go past their 30 minutes. Its printed lines do not name the failing row; the inference is
-  ours. With the one-shot's new trip and the clamp the runs are longer still: in the .ci/run of
+  runs go past their 30 minutes. Its printed lines do not name the failing row; that is an
+  inference from the timings. With the one-shot's new trip and the clamp the runs are longer still: in the .ci/run of
   commit 8f55da8 on this machine tt and ss_cold were stopped at 30 minutes, ff_hot and ss_hot
   finished in 28.7 and 29.6 minutes (32 and 32 pulses). Row testmode stands in signoff/pending as
   not measured within CI. A fourth
   look at the deck's numerics (docs/failures.md) found no faster setting that runs through and
-  counts right.
+  counts right; a fifth found that the stops come from the analog circuit itself (the deck without
+  the co-simulation stops too) and that the time points follow the truncation tolerance that still
+  counts right: a faster self-test needs fewer transitions and fewer devices in the blocks.
 - CI on commit 94dbc31 (23 December) passed in 79 minutes, with every self-test run then in
   signoff/pending.
 
