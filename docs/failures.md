@@ -265,11 +265,24 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
     very same time points and stop, so it is not a slow Newton convergence; trtol 1000, which leaves
     almost no truncation rejects (16), stops at 6.80 us. A Newton failure on one step, then every
     retry at an eighth of the step failing down to 2.5e-20 s.
-  - A reading of ngspice's source, not a test: its OSDI load (src/osdi/osdiload.c) takes each
-    iteration's start from the previous iterate, and its transient loop (dctran.c) cuts the step
-    by 8 after a failed solve without going back to the last accepted solution; the PSP devices
-    then restart from the failed iterate. This may be why one failure is never recovered; it is an
-    inference, not shown.
+  - Cause of the stops, found: a NaN from the PSP model. With a preloaded library that traps
+    invalid floating-point operations (feenableexcept, outside the project), the default-tolerance
+    deck without the co-simulation ran clean to 3.0505 us and trapped in the step after it, in a
+    log() called from psp103.osdi's eval (the same call site, eval_0+0x2c16c, every time); a
+    wrapper around log() showed its arguments there negative (-25.5, -15.2, -1.85, -8.6, -5.0) and
+    NaN spreading through the model's other log() and exp() calls after it. The argument is
+    (a + 0.5 b) / (a - 0.5 b), read from the disassembly, a ratio that an unphysical Newton iterate
+    makes negative. The deck at its own tolerances without the co-simulation trapped at the same
+    call site; the 8-packet deck with the co-simulation, which runs through, never trapped
+    (4 and 4 pulses). So: a large step across a regenerative event (a starved ramp into a
+    threshold, a latch), a Newton iterate far from the solution, log() of a negative number inside
+    PSP, NaN in the solution; ngspice's transient loop (dctran.c, read, not tested) then cuts the
+    step by 8 without going back to the last accepted solution, and its OSDI load starts from the
+    previous iterate (osdiload.c: prev_solve is CKTrhsOld), so every retry starts from NaN down to
+    the smallest step. The tight tolerances keep the steps small enough before most events that no
+    such iterate occurs; they do not rule it out. A remedy in the deck was not found (more Newton
+    iterations, rshunt and gmin do not prevent the first iterate); a simulator that returns to the
+    last accepted solution after a failed step, or a model with voltage limiting, would recover.
   - The truncation tolerance, not Newton's noise, sets the points: a tighter Newton at the same
     truncation tolerance (reltol 1e-5, abstol 1e-14, trtol 200; and reltol 3e-5 with trtol 67)
     gave 25 951 and 25 922 accepted points (4 and 4 pulses, equal). Twice the truncation tolerance
