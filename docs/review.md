@@ -16,10 +16,10 @@ item stands in signoff/pending.
 | DR3 reset gate's charge injection | slow RST fall, finisher; each switch's dummy of the same device on the complementary edge | rows pedestal, pedestal_mc (bench pedestal, both supply ends, every corner), rst_fall and rstf_lag (bench tr), q_per_pulse | pedestal on the extracted core -0.42 to +0.13 mV (signed) with a finisher 5 nm narrower, 0.035 to 0.299 mV (magnitude) with 0.595 um (signoff sim pedestal, four corners, both supply ends, 23 December, before the one-shot's re-arm change, which moved it by under 0.02 mV in that change's own run); under mismatch at most 0.645 mV over 80 runs (ff_hot, 3.0 V, sample 5) (signoff sim pedestal --samples 10, 23 December, extracted core, the comparator that stands); rst_fall 91 to 105 ns; rstf_lag 13.8 to 28.5 ns (full run of 23 December) |
 | DR4 one-sided charge budget | signed charge budget per corner and sign; T_d at both ramps | rows q_per_pulse, q_per_pulse_mc, q_per_pulse_mc_corners (bench q1n), comp_delay_fast and comp_delay_slow (bench comp); the model bench that prints each term is not built yet | q_per_pulse 19.76 fC at tt on the extracted core, 18.67 to 20.73 fC over 10 samples (signoff sim q1n, 23 December, the comparator that stands); under mismatch at ss_cold 21.59 to 22.84 fC and at ff_hot 17.57 to 18.55 fC, nominal 21.90 and 17.99 fC (signoff sim q1n --corner ss_cold,ff_hot --samples 10, 23 December, extracted core, the comparator that stands); comp_delay_fast 21.0 to 23.5 ns, comp_delay_slow 53.5 to 70.3 ns (signoff sim comp, four corners, 23 December); the model bench is not built (pending) |
 | DR5 reset_settle not measurable as written | settling taken per reset, before RST falls; R_on <= 10 kOhm; OTA offset <= 0.3 mV | row reset_settle (bench i50, as defined); ota_offset (bench ota) | reset_settle 20.9 to 35.1 ns, rate_50n 1.325 to 1.404 MHz at the four corners (signoff sim i50, four corners, 23 December, extracted core, the one-shot's trip referred to VDD; 1.308 to 1.320 MHz at tt and ff_hot before it); ota_offset 0.014 to 0.043 mV (full run of 23 December; the ota bench simulates the OTA's schematic) |
-| DR6 T_r spreads about +-25 % | C_H in inversion; 1 GOhm I_REF source | row t_reset (bench tr) at every corner; rate_50n (bench i50) | with the ramp's trip referred to VDD (a PMOS from VDD in place of an inverter at VDD/2) and C_H 28 um2: t_reset 225.5 to 232.5 ns at the four corners and 215.6 to 242.8 ns at the eight crossings (signoff sim tr, four corners and crossings/crossings.toml, 23 December), against 228 to 285 ns and 225 to 292 ns before (full run and make crossings of 23 December); rate_50n as in DR5 |
+| DR6 T_r spreads about +-25 % | C_H in inversion; 1 GOhm I_REF source | row t_reset (bench tr) at every corner; rate_50n (bench i50) | with the ramp's trip referred to VDD (a PMOS from VDD in place of an inverter at VDD/2) and C_H 28 um2: t_reset 225.5 to 232.5 ns at the four corners and 215.6 to 242.8 ns at the eight crossings (signoff sim tr, four corners and crossings/crossings.toml, 23 December; the same 215.6 to 242.8 ns in make crossings rerun whole, 24 December), against 228 to 285 ns and 225 to 292 ns before (full run and make crossings of 23 December); rate_50n as in DR5 |
 | DR7 integrating benches had no operating point | 10 GOhm noiseless DC path; V_amp within 5 mV of VREF or the deck fails | the stb and noise decks' own check; a 1e9 H bench inductor beside the resistor gives the operating point its DC path | both decks converge at the four corners and in 10 samples at each: pm_reset 59.98 to 61.72 deg, pm_integrate 74.29 to 76.94 deg, noise 1249 to 1408 e- (signoff sim stb noise --samples 10 at four corners, 23 December, extracted core, the comparator that stands; pm under mismatch 59.67 to 77.04 deg); the inj deck's operating point still fails in some corners and samples (pending) |
 | DR8 leakage budget equalled the reading floor | SUM's diffusions minimal; PMOS devices in an n-well at VREF | rows sum_leak_typ, sum_leak_hot, sum_leak_gross_typ, sum_leak_gross_hot, sum_leak_gmin (bench leak) | on the extracted core 12.2 fA at tt, 35.5 fA at ss_hot, 33.0 fA at ff_hot (signoff sim leak, 23 December, before the PMOS dummy); Magic gives the SUM dummy (source equal to drain) all of SUM's Metal1 as its junction, an extraction artefact that adds about 3.5 fA at tt and 14 fA at ss_hot; the model's leakage block run is not built |
-| DR9 up-shifter's hardest supply pair never run | lsup sized for DVDD 1.08 V against VDD 3.6 V | row ls_up_delay (bench ls) at ff_hot; testmode at ff_hot; crossings sf and fs at both supply pairs | ls_up_delay 3.55 to 4.74 ns over the four corners (full run of 23 December); testmode at ff_hot 32 and 32 pulses (signoff sim testmode, 23 December, the blocks that stand); ls_up_delay 3.17 to 4.41 ns at the eight crossings, 3.55 ns at sf 0 C with 3.6 V against 1.08 V; at the crossings every row held but rate_50n at x_ff_wcs, 1.178 MHz (make crossings, 23 December, docs/crossings.md); with the one-shot's trip referred to VDD it is 1.2555 MHz, and 1.277 and 1.328 MHz at x_ss_cold_3v6 and x_fs_3v6, the next lowest before (signoff sim crossings/crossings.toml i50, 23 December); docs/crossings.md holds the earlier run until make crossings runs again |
+| DR9 up-shifter's hardest supply pair never run | lsup sized for DVDD 1.08 V against VDD 3.6 V | row ls_up_delay (bench ls) at ff_hot; testmode at ff_hot; crossings sf and fs at both supply pairs | ls_up_delay 3.55 to 4.74 ns over the four corners (full run of 23 December); testmode at ff_hot 32 and 32 pulses (signoff sim testmode, 23 December, the blocks that stand); ls_up_delay 3.17 to 4.41 ns at the eight crossings, 3.55 ns at sf 0 C with 3.6 V against 1.08 V; at the crossings every row held but rate_50n at x_ff_wcs, 1.178 MHz (make crossings, 23 December, docs/crossings.md); with the one-shot's trip referred to VDD it is 1.2555 MHz, and 1.277 and 1.328 MHz at x_ss_cold_3v6 and x_fs_3v6, the next lowest before (signoff sim crossings/crossings.toml i50, 23 December); make crossings rerun whole with the blocks that stand (24 December, docs/crossings.md): every row met at the eight crossings, rate_50n 1.255 to 1.489 MHz, ls_up_delay and the rest as the table gives |
 | SR1 self-test margin omits the injector's 3 % | C_inj fitted on the extracted C2 (99.96 fF of capacitor and 1.17 fF of SUM-to-FB wiring): 10.36 fF; each packet's step held to 100.5-103.5 mV | rows inj_step, inj_step_mc (bench inj) | nominal 101.81 to 102.27 mV over the four corners; 10 samples a corner 101.02 to 102.58 mV, and 100.54 to 102.79 mV on a second draw (--seed 2) (signoff sim inj, four corners, 23 December, extracted core); the deck starts with the reset closed and opens it as the one-shot does, so every operating point converges; margin under mismatch about 3 sigma of C_inj's own matching |
 | SR2 no gating row holds SUM leakage for 1 pA | a gating leakage row, injector included, gmin shown negligible | rows sum_leak_hot, sum_leak_typ, sum_leak_gross_*, sum_leak_gmin (bench leak) | as in DR8; the gross rows add the core's and the injector's magnitudes |
 | R1 comparator's random offset four times its share | trip sigma <= 0.8 mV at every corner | row comp_shift_mc (10 samples at each corner, window 3 to 15 mV derived in docs/comparator.md), q_per_pulse_mc_corners | not mended: a matched comparator reached 0.59 to 0.71 mV but put 1.2 pF on AMP and broke rate_50n (1.12 to 1.19 MHz) and the pedestal (3.4 to 16.9 mV) in the full run of 23 December; it was withdrawn. A second attempt, large matched source followers in front of that pair, reached 0.71 to 0.85 mV and held every sample in the window but missed both delay rows (td_fast 57 to 66 ns, td_slow 120 to 138 ns) and left the pedestal at 7.4 to 222 mV at tt (signoff sim comp, pedestal, 23 December); not taken. The comparator that stands spans -0.65 to 9.15 mV (signoff sim comp --samples 10, four corners, 23 December); a third attempt, offsets stored on coupling capacitors during the reset (three stages, the trip shift from a capacitor ratio), held every one of the 40 samples in the window (5.36 to 8.11 mV) with sigma 0.68, 0.51, 0.63 mV at tt, ss_cold, ss_hot but 0.95 mV at ff_hot, all comp rows met (signoff sim comp, four corners, 10 samples, 23 December); not merged, run on the channel at tt only; on the 8-packet self-test deck at tt it made 16 % more time points and took 451 s against 265 s, so with it the self-test would run well past its 30 minutes (design failures); pending after three attempts |
