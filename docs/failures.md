@@ -409,6 +409,27 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   three-phase timing. At 64 packets a sign the self-test would run well past the bench's 30
   minutes: an auto-zeroed comparator for this channel has to be lean in devices and in transitions
   a reset (one timing for both comparators, for example), or the self-test can't be measured.
+- The auto-zeroed comparator, carried on (branch wip-comp3, last commit b57325e, 24 December; not
+  merged). Its sigma at ff 70 C came from stage 4's unstored offset reaching the input through a
+  gain of only about 60 (the first inverter tripped where stage 4's cascode left saturation, and
+  xm5b's gate-drain capacitance fed O2's swing back onto the floating gate). A further stage in
+  unity feedback during the auto-zero, stage 2 also in unity feedback, and the first inverter's
+  trip at about 0.67 VDD brought the trip's sigma to 0.31, 0.36, 0.34 and 0.31 mV at tt, ss_cold,
+  ss_hot and ff_hot, every one of 40 samples at 6.26 to 7.43 mV, every comp row met at the nominal
+  corners (signoff sim comp, four corners, 10 samples, /work/runs/comp4-mc2). It still can't
+  serve this channel:
+  - its stored offsets do not hold between resets at low input current: held 20 ms after an
+    auto-zero (one reset at 1 pA), the trip moved +3.5 mV at 27 C, +11.3 mV at ss 70 C, and at
+    ff 70 C more than 93 mV (the comparator had tripped): the floating gates leak through their
+    switches' channels and junctions (bench/comp_hold.sp on that branch, run by ngspice by hand,
+    /work/runs/comp4-hold). A stored offset holds 1 mV only above about 4 pA at 27 C and 70 pA at
+    ff 70 C, against the channel's 1 pA;
+  - the stb, noise and leak decks find no operating point at ff_hot with it (its eight floating
+    gates have no DC path; inferred, not shown), and reset_settle is 143 to 170 ns against 21 to
+    35 ns; the pedestal reaches 0.81 mV at ff_hot (signoff sim, tt and ff_hot, /work/runs/comp4-ch);
+  - it costs the self-test about 1.7 times its time (above).
+  Any comparator that stores its offset for this channel has to hold it for 20 ms at 70 C; this one
+  does not, so review R1 stays unmended on main.
 - The self-test under mismatch fails a sample: in the .ci/run of commit 8f55da8 on this machine (23
   December) mismatch sample 6 at tt counted 25 UP pulses and 31 DN (row testmode_mc, 28 to 36),
   equal to the analog counts, so the count is right and the channel made too few pulses. Cause, by
