@@ -427,7 +427,8 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   - the stb, noise and leak decks find no operating point at ff_hot with it (its eight floating
     gates have no DC path; inferred, not shown), and reset_settle is 143 to 170 ns against 21 to
     35 ns; the pedestal reaches 0.81 mV at ff_hot (signoff sim, tt and ff_hot, /work/runs/comp4-ch);
-  - it costs the self-test about 1.7 times its time (above).
+  - its three-stage version cost the 8-packet self-test about 1.7 times its time (above); the
+    four-stage one was not run in the self-test.
   Any comparator that stores its offset for this channel has to hold it for 20 ms at 70 C; this one
   does not, so review R1 stays unmended on main.
 - The self-test under mismatch fails a sample: in the .ci/run of commit 8f55da8 on this machine (23
