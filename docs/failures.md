@@ -281,7 +281,8 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
     previous iterate (osdiload.c: prev_solve is CKTrhsOld), so every retry starts from NaN down to
     the smallest step. The tight tolerances keep the steps small enough before most events that no
     such iterate occurs; they do not rule it out. A remedy in the deck was not found (more Newton
-    iterations, rshunt and gmin do not prevent the first iterate); a simulator that returns to the
+    iterations changed nothing; gmin 1e-12 and rshunt 1e12 stopped too in the fourth look); a
+    simulator that returns to the
     last accepted solution after a failed step, or a model with voltage limiting, would recover.
   - The truncation tolerance, not Newton's noise, sets the points: a tighter Newton at the same
     truncation tolerance (reltol 1e-5, abstol 1e-14, trtol 200; and reltol 3e-5 with trtol 67)
@@ -400,7 +401,7 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   other corners nor under mismatch, nor with the self-test; its stored offsets sit on floating
   gates held by switch junctions, and at 1 pA a reset comes only every 20 ms, a drift not yet
   estimated. It stays on branch wip-comp3; the comparator that stands is the one before it.
-  Its cost in the self-test, measured after this landing on the 8-packet deck at tt (signoff sim
+  Its cost in the self-test, measured on the 8-packet deck at tt (signoff sim
   testmode --at npk=8, 24 December, branch wip-comp3 at its merge of main, /work/runs/tmc3-tm8):
   451 s against 265 s with the comparator that stands (/work/runs/tm8-prof, 23 December), 4 and 4
   pulses in both; 30 210 accepted time points against 26 019 (+16 %). The second run shared the
@@ -419,11 +420,12 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   corners (signoff sim comp, four corners, 10 samples, /work/runs/comp4-mc2). It still can't
   serve this channel:
   - its stored offsets do not hold between resets at low input current: held 20 ms after an
-    auto-zero (one reset at 1 pA), the trip moved +3.5 mV at 27 C, +11.3 mV at ss 70 C, and at
+    auto-zero (one reset at 1 pA), the trip moved +3.5 mV at 27 C, +11.3 mV at ss 70 C (an
+    earlier version of the hold deck, with a narrower second ramp), and at
     ff 70 C more than 93 mV (the comparator had tripped): the floating gates leak through their
     switches' channels and junctions (bench/comp_hold.sp on that branch, run by ngspice by hand,
-    /work/runs/comp4-hold). A stored offset holds 1 mV only above about 4 pA at 27 C and 70 pA at
-    ff 70 C, against the channel's 1 pA;
+    /work/runs/comp4-hold). Taking the drift as linear, a stored offset holds 1 mV only above about
+    4 pA at 27 C and 70 pA at ff 70 C, against the channel's 1 pA;
   - the stb, noise and leak decks find no operating point at ff_hot with it (its eight floating
     gates have no DC path; inferred, not shown), and reset_settle is 143 to 170 ns against 21 to
     35 ns; the pedestal reaches 0.81 mV at ff_hot (signoff sim, tt and ff_hot, /work/runs/comp4-ch);
