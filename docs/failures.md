@@ -283,7 +283,7 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
     such iterate occurs; they do not rule it out. A remedy in the deck was not found (more Newton
     iterations changed nothing; gmin 1e-12 and rshunt 1e12 stopped too in the fourth look); a
     simulator that returns to the last accepted solution after a failed step, or a model with
-    voltage limiting, would recover.
+    voltage limiting, might recover (not tried).
   - The truncation tolerance, not Newton's noise, sets the points: a tighter Newton at the same
     truncation tolerance (reltol 1e-5, abstol 1e-14, trtol 200; and reltol 3e-5 with trtol 67)
     gave 25 951 and 25 922 accepted points (4 and 4 pulses, equal). Twice the truncation tolerance
