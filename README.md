@@ -166,12 +166,12 @@ signoff/pending, the project's one list of what is not met or not built yet, whi
   look at the deck's numerics (docs/failures.md) found no faster setting that runs through and
   counts right; a fifth found that the stops come from the analog circuit itself (the deck without
   the co-simulation stops too): a NaN from a log() inside the PSP model at a Newton iterate far
-  from the solution, which ngspice's transient loop never recovers from; and that the time points
+  from the solution, which the transient never recovered from in these runs; and that the time points
   follow the truncation tolerance that still counts right: a faster self-test needs fewer
   transitions and fewer devices in the blocks. In the .ci/run of commit 4de0f9d on this machine (24
   December, 106 minutes, two other runs on the machine for most of it) all fourteen self-test runs
   were stopped at 30 minutes; both rows stand in signoff/pending. The whole CI now takes about
-  100 minutes here, not the 60 the specification's done-line asks for.
+  100 minutes here, not the 60 minutes asked of it.
 - CI on commit 94dbc31 (23 December) passed in 79 minutes, with every self-test run then in
   signoff/pending.
 
