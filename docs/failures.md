@@ -433,6 +433,20 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
     four-stage one was not run in the self-test.
   Any comparator that stores its offset for this channel has to hold it for 20 ms at 70 C; this one
   does not, so review R1 stays unmended on main.
+- Review R1, a continuous-time comparator matched within a budget on AMP (branch wip-comp5, last
+  commit 9d8608b, 24 December; not merged): 19 devices, the input pair grown to 86 and 96 um2 (at
+  most 97 fF more gate on AMP per comparator, an .ac at tt, 3.3 V), rppd resistor loads under
+  small cascodes, a PMOS stage 2 on a long NMOS mirror. Bench comp met every row at the four
+  corners with the trip's sigma 0.756, 0.757, 0.758 and 0.785 mV and all 40 samples at 5.05 to
+  9.15 mV (signoff sim comp, four corners, 10 samples, /work/runs/comp5-mc2); q_per_pulse,
+  rate_50n (1.311 and 1.338 MHz), reset_settle (42 ns) and the pedestal held at tt and ff_hot
+  (/work/runs/comp5-ch2); the 8-packet self-test took 261 s with 26 281 points, as with the
+  comparator that stands. It can't be taken yet: the pedestal under mismatch at tt, 3.6 V reached
+  1.178 mV in one sample of ten (0.847 and 0.959 mV in two others; signoff sim pedestal --corner
+  tt --samples 10, /work/runs/comp5-ped), since the reset gate's cancellation was fitted to the
+  smaller gate on AMP and has to be refitted with it; and its ff_hot sigma leaves little margin.
+  Not run with it: pedestal_mc at the other corners, the channel at ss_cold and ss_hot, stb,
+  noise, leak and the other benches, the 64-packet self-test.
 - The self-test under mismatch fails a sample: in the .ci/run of commit 8f55da8 on this machine (23
   December) mismatch sample 6 at tt counted 25 UP pulses and 31 DN (row testmode_mc, 28 to 36),
   equal to the analog counts, so the count is right and the channel made too few pulses. Cause, by
