@@ -443,8 +443,9 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   (/work/runs/comp5-ch2); the 8-packet self-test took 261 s with 26 281 points, as with the
   comparator that stands. It can't be taken yet: the pedestal under mismatch at tt, 3.6 V reached
   1.178 mV in one sample of ten (0.847 and 0.959 mV in two others; signoff sim pedestal --corner
-  tt --samples 10, /work/runs/comp5-ped), since the reset gate's cancellation was fitted to the
-  smaller gate on AMP and has to be refitted with it; and its ff_hot sigma leaves little margin.
+  tt --samples 10, /work/runs/comp5-ped), probably because the reset gate's cancellation was
+  fitted to the smaller gate on AMP (inferred, not shown; a refit has not been tried); and its
+  ff_hot sigma leaves little margin.
   Not run with it: pedestal_mc at the other corners, the channel at ss_cold and ss_hot, stb,
   noise, leak and the other benches, the 64-packet self-test.
 - The self-test under mismatch fails a sample: in the .ci/run of commit 8f55da8 on this machine (23

@@ -22,8 +22,8 @@ item stands in signoff/pending.
 | DR9 up-shifter's hardest supply pair never run | lsup sized for DVDD 1.08 V against VDD 3.6 V | row ls_up_delay (bench ls) at ff_hot; testmode at ff_hot; crossings sf and fs at both supply pairs | ls_up_delay 3.55 to 4.74 ns over the four corners (full run of 23 December); testmode at ff_hot 32 and 32 pulses (signoff sim testmode, 23 December, the blocks that stand); ls_up_delay 3.17 to 4.41 ns at the eight crossings, 3.55 ns at sf 0 C with 3.6 V against 1.08 V; at the crossings every row held but rate_50n at x_ff_wcs, 1.178 MHz (make crossings, 23 December, docs/crossings.md); with the one-shot's trip referred to VDD it is 1.2555 MHz, and 1.277 and 1.328 MHz at x_ss_cold_3v6 and x_fs_3v6, the next lowest before (signoff sim crossings/crossings.toml i50, 23 December); make crossings rerun whole with the blocks that stand (24 December, docs/crossings.md): every row met at the eight crossings, rate_50n 1.255 to 1.489 MHz, ls_up_delay and the rest as the table gives |
 | SR1 self-test margin omits the injector's 3 % | C_inj fitted on the extracted C2 (99.96 fF of capacitor and 1.17 fF of SUM-to-FB wiring): 10.36 fF; each packet's step held to 100.5-103.5 mV | rows inj_step, inj_step_mc (bench inj) | nominal 101.81 to 102.27 mV over the four corners; 10 samples a corner 101.02 to 102.58 mV, and 100.54 to 102.79 mV on a second draw (--seed 2) (signoff sim inj, four corners, 23 December, extracted core); the deck starts with the reset closed and opens it as the one-shot does, so every operating point converges; margin under mismatch about 3 sigma of C_inj's own matching |
 | SR2 no gating row holds SUM leakage for 1 pA | a gating leakage row, injector included, gmin shown negligible | rows sum_leak_hot, sum_leak_typ, sum_leak_gross_*, sum_leak_gmin (bench leak) | as in DR8; the gross rows add the core's and the injector's magnitudes |
-| R1 comparator's random offset four times its share | trip sigma <= 0.8 mV at every corner | row comp_shift_mc (10 samples at each corner, window 3 to 15 mV derived in docs/comparator.md), q_per_pulse_mc_corners | not mended: a matched comparator reached 0.59 to 0.71 mV but put 1.2 pF on AMP and broke rate_50n (1.12 to 1.19 MHz) and the pedestal (3.4 to 16.9 mV) in the full run of 23 December; it was withdrawn. A second attempt, large matched source followers in front of that pair, reached 0.71 to 0.85 mV and held every sample in the window but missed both delay rows (td_fast 57 to 66 ns, td_slow 120 to 138 ns) and left the pedestal at 7.4 to 222 mV at tt (signoff sim comp, pedestal, 23 December); not taken. The comparator that stands spans -0.65 to 9.15 mV (signoff sim comp --samples 10, four corners, 23 December); a third attempt, offsets stored on coupling capacitors during the reset (three stages, the trip shift from a capacitor ratio), held every one of the 40 samples in the window (5.36 to 8.11 mV) with sigma 0.68, 0.51, 0.63 mV at tt, ss_cold, ss_hot but 0.95 mV at ff_hot, all comp rows met (signoff sim comp, four corners, 10 samples, 23 December); not merged, run on the channel at tt only; on the 8-packet self-test deck at tt it made 16 % more time points and took 451 s against 265 s, so with it the self-test would run well past its 30 minutes; carried on (branch wip-comp3 at b57325e, 24 December) it reached sigma 0.31 to 0.36 mV at the four corners, but its stored offsets drift +3.5 mV at 27 C and +11.3 mV at ss 70 C over the 20 ms between resets at 1 pA and are lost at ff 70 C, and the stb, noise and leak decks find no operating point at ff_hot with it; a fourth, continuous-time with matched resistor loads and the pair grown within 97 fF on AMP (branch wip-comp5, not merged), met bench comp at the four corners with sigma 0.756 to 0.785 mV and cost the self-test nothing, but the pedestal under mismatch reached 1.178 mV at tt, 3.6 V until the reset gate is refitted (design failures); pending |
-| R2 self-test not measured in CI | testmode and testmode_mc in CI at every corner | rows testmode, testmode_mc; three recorded attempts (design failures) | the clock made in the event domain (-18 % of time); default tolerances, KLU and higher gear order did not serve, so the limit is 30 minutes; the co-simulation's time-reversal errors are gone with a 30 ns output delay on the RTL, longer than the 20 ns largest step: 32 and 32 pulses, equal to the analog counts, at each of the four corners, 26 to 27 minutes a run with eight to nine runs sharing 8 cores (signoff sim testmode, four corners, 23 December); in CI (.ci/run of commit ba26de3, 80 minutes on 8 cores) testmode met with 32 pulses at each corner, and testmode_mc counted 32 or 33 in nine samples while sample 10 stopped with 'timestep too small' at 124.6 us: testmode_mc stays in signoff/pending; not at 8 minutes, and CI takes 80 minutes, not under 60; CI of commit 39633ab failed after 5555 s, and in the .ci/run of commit 8f55da8 here (one-shot's new trip, clamp) tt and ss_cold were stopped at 30 minutes (ff_hot and ss_hot 32 and 32 in 28.7 and 29.6 minutes) and mismatch sample 6 counted 25: both rows in signoff/pending; a fourth look at the numerics found no faster setting that runs through and counts right, and a fifth found the stops in the analog circuit itself (the deck without the co-simulation stops too, at the deck's tolerances) and the time points set by the truncation tolerance that still counts right, so a faster self-test needs fewer transitions and devices in the blocks (design failures) |
+| R1 comparator's random offset four times its share | trip sigma <= 0.8 mV at every corner | row comp_shift_mc (10 samples at each corner, window 3 to 15 mV derived in docs/comparator.md), q_per_pulse_mc_corners | not mended: a matched comparator reached 0.59 to 0.71 mV but put 1.2 pF on AMP and broke rate_50n (1.12 to 1.19 MHz) and the pedestal (3.4 to 16.9 mV) in the full run of 23 December; it was withdrawn. A second attempt, large matched source followers in front of that pair, reached 0.71 to 0.85 mV and held every sample in the window but missed both delay rows (td_fast 57 to 66 ns, td_slow 120 to 138 ns) and left the pedestal at 7.4 to 222 mV at tt (signoff sim comp, pedestal, 23 December); not taken. The comparator that stands spans -0.65 to 9.15 mV (signoff sim comp --samples 10, four corners, 23 December); a third attempt, offsets stored on coupling capacitors during the reset (three stages, the trip shift from a capacitor ratio), held every one of the 40 samples in the window (5.36 to 8.11 mV) with sigma 0.68, 0.51, 0.63 mV at tt, ss_cold, ss_hot but 0.95 mV at ff_hot, all comp rows met (signoff sim comp, four corners, 10 samples, 23 December); not merged, run on the channel at tt only; on the 8-packet self-test deck at tt it made 16 % more time points and took 451 s against 265 s, so with it the self-test would run well past its 30 minutes; carried on (branch wip-comp3 at b57325e, 24 December) it reached sigma 0.31 to 0.36 mV at the four corners, but its stored offsets drift +3.5 mV at 27 C and +11.3 mV at ss 70 C over the 20 ms between resets at 1 pA and are lost at ff 70 C, and the stb, noise and leak decks find no operating point at ff_hot with it; a fourth, continuous-time with matched resistor loads and the pair grown within 97 fF on AMP (branch wip-comp5, not merged), met bench comp at the four corners with sigma 0.756 to 0.785 mV and cost the self-test nothing, but the pedestal under mismatch reached 1.178 mV at tt, 3.6 V, probably until the reset gate is refitted (not tried) (design failures); pending after four attempts |
+| R2 self-test not measured in CI | testmode and testmode_mc in CI at every corner | rows testmode, testmode_mc; three recorded attempts and two further looks at the numerics (design failures) | the clock made in the event domain (-18 % of time); default tolerances, KLU and higher gear order did not serve, so the limit is 30 minutes; the co-simulation's time-reversal errors are gone with a 30 ns output delay on the RTL, longer than the 20 ns largest step: 32 and 32 pulses, equal to the analog counts, at each of the four corners, 26 to 27 minutes a run with eight to nine runs sharing 8 cores (signoff sim testmode, four corners, 23 December); in CI (.ci/run of commit ba26de3, 80 minutes on 8 cores) testmode met with 32 pulses at each corner, and testmode_mc counted 32 or 33 in nine samples while sample 10 stopped with 'timestep too small' at 124.6 us: testmode_mc stays in signoff/pending; not at 8 minutes, and CI takes 80 minutes, not under 60; CI of commit 39633ab failed after 5555 s, and in the .ci/run of commit 8f55da8 here (one-shot's new trip, clamp) tt and ss_cold were stopped at 30 minutes (ff_hot and ss_hot 32 and 32 in 28.7 and 29.6 minutes) and mismatch sample 6 counted 25: both rows in signoff/pending; a fourth look at the numerics found no faster setting that runs through and counts right, and a fifth found the stops in the analog circuit itself (the deck without the co-simulation stops too, at the deck's tolerances) and the time points set by the truncation tolerance that still counts right, so a faster self-test needs fewer transitions and devices in the blocks (design failures) |
 | R3 noise estimate leaves out part of SUM | the reset term from a .noise run of the reset state at SUM times C_SUM from a replica core at the operating point | row noise, printing ota_e, reset_e, ktc_e and C_SUM | 1249 to 1408 e- at the four corners, C_SUM 1.63 to 1.65 pF, reset_e 1072 to 1231 e- (signoff sim noise, 23 December, extracted core, the comparator that stands) |
 | R4 pedestal a cancellation with one sigma of margin | dummies of the same devices on the complementary edge (a PMOS dummy for the PMOS half) | row pedestal_mc (10 samples, every corner, both supply ends) | at most 0.645 mV over 80 runs (see DR3) |
 | R5 the supply reaches SUM | a 50 mV VDD step in 10 ns while integrating at 1 nA | rows supply_step_resets, supply_step_period (bench supply, every corner) | no reset fired; periods within 0.24 to 0.38 % (signoff sim supply, four corners, 23 December, schematic core) |
