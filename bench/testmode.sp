@@ -44,6 +44,9 @@ xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .control
 * the largest step 20 ns, held by the tran line (see delay above)
 tran 20n $&t_stop 0 20n uic
+* the run's accepted time points (the self-test's cost, counted)
+let points = length(time)
+print points
 let t_end = t_stop - 20n
 set worst_text = -1
 foreach test 1 2
