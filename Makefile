@@ -1,7 +1,7 @@
 # hokdet: tables, simulation and sign-off of the charge-to-pulse-frequency channel.
 #   make tables                 gm/ID sweeps and delay tables (tables/*.csv, generated)
 #   make sim [CORNER=ss TEMP=70] the whole channel on transistors at one corner and temperature
-#   make testmode [N=64]        the self-test bench, sequencer co-simulated, at CORNER and TEMP
+#   make testmode [N=64]        the self-test bench, both signs (one run each), at CORNER and TEMP
 #   make layout                 the core's GDS (layout/hokdet_core.py), its DRC, LVS and extraction
 #   make layout-png             docs/core_layout.png from that GDS
 #   make crossings              each block's shortest bench at the crossing corners (outside CI)
@@ -48,10 +48,11 @@ endef
 args:
 	@$(pick_corner)
 
-sim: args rtl
+# Each target builds what it simulates: the sequencer (rtl) and the drawn core's extraction (layout).
+sim: args rtl layout
 	@$(pick_corner); set -x; signoff sim $(CONFIG) $(SIM_BENCHES) --corner $$c $$at --samples 0
 
-testmode: args rtl
+testmode: args rtl layout
 	@$(pick_corner); set -x; signoff sim $(CONFIG) testmode --corner $$c $$at --at npk=$(N) --samples 0
 
 # make's own argument checks, and then the whole sign-off run; SIGNOFF OPEN exits 0, FAIL does not.
@@ -59,6 +60,7 @@ test: rtl test-make signoff
 
 test-make:
 	bash tests/test_make.sh
+	bash tests/test_clone.sh
 
 # Both configurations, whole: the drawn core's own (signoff/core.toml) and the channel's. Each runs
 # even when the other fails; make fails if either does.
@@ -73,6 +75,8 @@ crossings: rtl layout
 # The drawn core: the GDS, then the kit's DRC, LVS against spice/hokdet_core.spice and the C-only
 # extraction through signoff (signoff/core.toml); the extracted netlist is build/extracted/hokdet_core.spice.
 gds:
+	@$(PYTHON) -c 'import gdstk' 2>/dev/null || $(PYTHON) -m pip install -q gdstk
+	mkdir -p build/layout
 	$(PYTHON) layout/hokdet_core.py
 
 layout: gds
