@@ -13,10 +13,12 @@ testmode: the self-test, N packets of one sign through the injector, sequencer c
 * A packet reaches SUM in two parts, most as STB rises and the rest as it falls. For each packet
 * that fires no reset, part1 is V_amp 400 ns after STB's rise less V_amp just before it. For each
 * deciding packet (one whose STB-high window holds a reset), V_amp after its first part is taken as
-* V_amp just before its STB rise plus the part1 of the packet before it (the previous packet's
-* second part is already on C2 then); pass_mv is how far that lies beyond the threshold (VH for UP,
-* VL for DN), the least over the run. The comparator trips delta (7 mV) inside the threshold, so the
-* margin over the trip is pass_mv + delta.
+* V_amp just before its STB rise plus the part1 of the packet before it; beyond is how far that lies
+* past the threshold (VH for UP, VL for DN). pass_mv is the least beyond over the deciding packets
+* that follow a reset, with the previous cycle's second part already on C2 (the architecture's
+* margin); pass_first_mv is the first deciding packet's, which follows the start-up with no second
+* part on C2. The comparator trips delta (7 mV) inside the threshold, so the margin over the trip is
+* pass_mv + delta.
 .include $ROOT/spice/hokdet_channel.spice
 .include $ROOT/bench/inc/fixture.inc
 .include $ROOT/bench/seq_cosim.inc
@@ -86,6 +88,7 @@ let part1_last = 0
 let part1_sum = 0
 let part1_n = 0
 let pass_mv = 1e3
+let pass_first_mv = 1e3
 let n_dec = 0
 let k = 1
 while k <= npkc
@@ -109,10 +112,14 @@ while k <= npkc
         meas tran vthr find v(vl) at=$&tk
       end
       let beyond = 1000*sgn*(va + part1_last - vthr)
-      let n_dec = n_dec + 1
-      if beyond < pass_mv
-        let pass_mv = beyond
+      if n_dec = 0
+        let pass_first_mv = beyond
+      else
+        if beyond < pass_mv
+          let pass_mv = beyond
+        end
       end
+      let n_dec = n_dec + 1
     end
   else
     let part1_last = vb - va
@@ -121,12 +128,12 @@ while k <= npkc
   end
   let k = k + 1
 end
-if n_dec < 1
-  echo "Error: no deciding packet was found"
+if n_dec < 2
+  echo "Error: fewer than two deciding packets were found ($&n_dec)"
 end
 let part1_mv = part1_sum/part1_n
 echo "packets: $&part1_n fired no reset (mean first part $&part1_mv mV), $&n_dec deciding"
 let pulses = count
-print pulses points pass_mv part1_mv
+print pulses points pass_mv pass_first_mv part1_mv
 .endc
 .end
