@@ -17,6 +17,6 @@ xmp2 n2 n1 VDD VDD sg13_hv_pmos w=0.3u l=4u          $ the same device
 xmn5 n2 n1 VSS VSS sg13_hv_nmos w=0.3u l=2u          $ Y woke low even with xmp2 4x stronger, five process corners, 0-70 C, 0.1-10 us ramps (runs inj/dev/ls)
 
 * output inverter
-xmn3 Y n1 VSS VSS sg13_hv_nmos w=0.6u l=0.5u         $ drives the injector's STB input (about 40 fF) in about 1 ns
-xmp3 Y n1 VDD VDD sg13_hv_pmos w=1.2u l=0.5u         $ twice the NMOS width for equal edges
+xmn3 Y n1 VSS VSS sg13_hv_nmos w=0.3u l=0.5u         $ small load on n1; drives the injector's STB input (about 20 fF): 3.9 to 5.4 ns worst edge (bench ls, run inj/ls-v4)
+xmp3 Y n1 VDD VDD sg13_hv_pmos w=0.6u l=0.5u         $ twice the NMOS width for equal edges
 .ends hokdet_lsup
