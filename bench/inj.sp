@@ -17,8 +17,8 @@ inj: self-test packets of both signs into the core, step of V_amp per packet
 * A packet reaches SUM in two parts (review R9): rise_up_mv, rise_dn_mv are V_amp's signed change from
 * 20 ns before STB rises to 20 ns before it falls, fall_up_mv, fall_dn_mv from there to 0.5 us after
 * it falls (up: POL = 1, dn: POL = 0; the mean of the two packets of each sign). Their sum is the step.
-* A fifth packet (POL = 0) has POL raised while STB is high (review R13): pol_move_mv is V_amp's change
-* over the 0.3 us around that edge, and step5_mv the fifth packet's step, which keeps the latched sign.
+* A fifth packet (POL = 0) has POL raised while STB is high (review R13): pol_move_mv is the magnitude
+* of V_amp's change over the 0.3 us around that edge, and step5_mv the fifth packet's step, which keeps the latched sign.
 .include $ROOT/spice/hokdet_core.spice
 .include $ROOT/spice/hokdet_injector.spice
 .include $ROOT/spice/hokdet_lsup.spice
@@ -114,7 +114,7 @@ let rise_dn_mv = 500*((m2 - a2) + (m4 - a4))
 let fall_dn_mv = 500*((b2 - m2) + (b4 - m4))
 print rise_up_mv fall_up_mv rise_dn_mv fall_dn_mv
 * POL changed while STB is high: V_amp's change across that edge, and the fifth packet's signed step
-let pol_move_mv = 1000*(p5b - p5a)
+let pol_move_mv = 1000*abs(p5b - p5a)
 let step5_mv = 1000*(b5 - a5)
 print pol_move_mv step5_mv
 .endc
