@@ -2,8 +2,9 @@ hokdet tr bench: one-shot T_r, RST fall, re-fire on a held comparator, power-on 
 * hokdet_oneshot and hokdet_bias at the corner's supply, loaded as in the channel. The supply
 * ramps from 0 in 1 us (with I_REF) so that the power-on reset, not an operating point, sets the
 * latches; the power-on reset holds RST until the ramp is over, VDD is up and a further 1.9 us or so
-* (about 3.5 us at tt). Then, from 8 us: one CUP pulse (a comparator's high level, 40 ns, through 1 kOhm with 1 ns edges),
-* one CDN pulse at 9 us, and CUP held high for 1.6 us from 10 us, in which the one-shot must fire again and again.
+* (RST falls at 3.4 to 4.5 us over the four corners, /work/runs/os/tr2-tt and tr4-c). Then, from 8 us:
+* one CUP pulse (a comparator's high level, 40 ns, through 1 kOhm with 1 ns edges), one CDN pulse at
+* 9 us, and CUP held high for 1.6 us from 10 us, in which the one-shot must fire again and again.
 * Prints t_r_ns (RST width at VDD/2), t_fall_ns (RST 90 % to 10 %), n_fires (RST rising edges
 * while CUP is held), rstf_lag_ns (RSTF at VDD/2 after RST's 10 % point), rstb_rise_ns (10-90 %),
 * up_w_ns, dn_w_ns,
