@@ -5,7 +5,9 @@ testmode: the self-test, N packets of one sign through the injector, sequencer c
 * (bench/seq_cosim.inc); UP|DN returns through hokdet_lsdn and a stdcell buffer. Clock 10 MHz, made in
 * the event domain (it reaches only the co-simulated RTL), its first edge at about 70 ns.
 * Thresholds are VH and VL at VREF +- 0.2 V. After the supply ramp the sequencer leaves reset at
-* 3 us; POL_IN is set from the start; the test starts at 5 us: pol = 1 draws charge out of SUM (V_amp
+* 3 us; POL_IN is set from the start; the test starts at 8 us, after the power-on reset's release at
+* every corner (the deck prints the release as t_release_us and fails if it comes later than 0.5 us
+* before the start): pol = 1 draws charge out of SUM (V_amp
 * rises, UP pulses), pol = 0 puts it in (DN pulses). After N packets (one every 16 clocks) and
 * settling the count is read. pulses is the sequencer's count; the UP or DN pulses counted on the
 * analog side in the test's window must equal it, and done must be set when it is read: the run
@@ -31,9 +33,11 @@ testmode: the self-test, N packets of one sign through the injector, sequencer c
 .model seq_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hokdet_seq.vvp"] delay=30n
 .param npk=64 pol=1
 .param t_test={npk*1.6u+1.2u}
-.param t_start=5u
+.param t_start=8u
 .csparam t_read={t_start+t_test+0.3u}
 .csparam t_stop={t_start+t_test+0.5u}
+.csparam t_from={t_start-0.1u}
+.csparam t_start_c={t_start}
 .csparam npkc={npk}
 .csparam polc={pol}
 iin 0 sum 0
@@ -57,6 +61,13 @@ end
 tran 20n $&t_stop 0 20n uic
 * the run's accepted time points (the self-test's cost, counted)
 let points = length(time)
+* the power-on reset's release: RST's first fall, before the test starts
+let t_release = -1
+meas tran t_release when v(xch.rst)=1.5 fall=1
+let t_release_us = t_release*1e6
+if t_release < 0 or t_release > t_start_c - 0.5u
+  echo "Error: the power-on reset released at $&t_release_us us, not 0.5 us before the test starts"
+end
 * read the sequencer's count, done and pass
 meas tran done_end find v(seq_done) at=$&t_read
 meas tran pass_end find v(seq_pass) at=$&t_read
@@ -73,7 +84,7 @@ else
 end
 let n = length(hi)
 let tt = time[1,n-1]
-let inside = (tt gt 4.9u) * (tt lt t_read)
+let inside = (tt gt t_from) * (tt lt t_read)
 let analog = mean(((hi[1,n-1] - hi[0,n-2]) gt 0.5)*inside)*(n-1)
 echo "test pol $&polc: count $&count, analog pulses $&analog, done $&done_end, pass $&pass_end"
 if done_end < 0.5
@@ -134,6 +145,6 @@ end
 let part1_mv = part1_sum/part1_n
 echo "packets: $&part1_n fired no reset (mean first part $&part1_mv mV), $&n_dec deciding"
 let pulses = count
-print pulses points pass_mv pass_first_mv part1_mv
+print pulses points pass_mv pass_first_mv part1_mv t_release_us
 .endc
 .end
