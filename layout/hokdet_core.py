@@ -399,7 +399,7 @@ rs = Row(rx, y_sum - 1.0, flip=True).build(
         (nmos(1, 1, 1), ["A", "B"], "RST")]},         # XMN, main gate
      {"kind": "n", "net": "VREF", "devs": [
         (pmos(0.3, 0.4, 1), ["A", "B"], "RSTB"),      # XMP, PMOS half
-        (pmos(0.3, 0.4, 1), ["A", "A"], "RSTF")]}],   # XMDP, PMOS dummy, beside the PMOS half
+        (pmos(0.345, 0.4, 1), ["A", "A"], "RSTF")]}],  # XMDP, PMOS dummy, beside the PMOS half
     ["A", "VREF", "B"], ["VSS", "RSTF", "s1", "RST", "s2", "RSTB"], {"RST": "R", "RSTF": "R", "RSTB": "R"}, gap=1.0,
     lean={"A"})
 assert abs(rs.Y(rs.ytrack[("b", "A")]) - y_sum) < 1e-6 and abs(rs.Y(rs.ytrack[("b", "VREF")]) - y_vref) < 1e-6
