@@ -54,6 +54,23 @@ Run `signoff sim signoff/hokdet.toml comp --corner tt,ss_cold,ss_hot,ff_hot --sa
 The bench's DC sweep steps 0.1 mV, so each shift reads to about 0.1 mV. Sigma is taken over the
 10 fixed samples of each corner.
 
+## The channel with this comparator (extracted core, 24 December 2026)
+
+The reset gate's PMOS dummy was refitted to this comparator's load on AMP (0.345 um, from 0.3 um;
+spice/hokdet_rstsw.spice). You find the channel's figures below, each with the run that made it.
+
+| bench | corner | figures | run |
+|---|---|---|---|
+| pedestal | four corners, 3.0 and 3.6 V | 0.02 to 0.52 mV (tt +0.31 and -0.30 mV) | /work/runs/comp/ped-c2 |
+| pedestal | tt, 10 samples, 3.0 and 3.6 V | at most 0.647 mV | /work/runs/comp/ped-mc-tt |
+| q1n | tt | 19.88 fC, function_typ 0.60 % | /work/runs/comp/ch-tt |
+| i50 | tt | rate_50n 1.325 MHz, reset_settle 47.9 ns | /work/runs/comp/ch-tt |
+
+Each run is `signoff sim signoff/hokdet.toml BENCH --corner CORNER --samples N -j 2 --out RUN`.
+Not run with this comparator: pedestal under mismatch at ss_cold, ss_hot and ff_hot, q1n under
+mismatch, the channel at ss_cold and ss_hot, stb, noise, leak, overload, startup and the
+self-test.
+
 ## The self-test (test mode, rows testmode and inj_step)
 
 After a reset V_amp starts at VREF; the threshold sits 0.2 V - delta from it. One 10 fC packet
