@@ -32,6 +32,6 @@ XMD  A RSTB A VSS sg13_hv_nmos w=0.375u l=0.5u ng=1
 * PMOS dummy on SUM: the PMOS half's device (L 0.4 um, n-well at VREF), source and drain on A, gate
 * on RSTF: closes as the PMOS half opens and takes back its VDD-independent channel charge; W 0.345 um
 * (about +7 mV per um of W on V_amp) centres the pedestal between the supply ends with the matched
-* comparators' gate on AMP: +0.31 and -0.28 mV at tt, 3.0 and 3.6 V (bench pedestal, extracted core)
+* comparators' gate on AMP: +0.31 and -0.30 mV at tt, 3.0 and 3.6 V (bench pedestal, extracted core)
 XMDP A RSTF A VREF sg13_hv_pmos w=0.345u l=0.4u ng=1
 .ends hokdet_rstsw
