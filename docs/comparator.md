@@ -65,14 +65,14 @@ spice/hokdet_rstsw.spice). You find the channel's figures below, each with the r
 | pedestal | tt, 10 samples, 3.0 and 3.6 V | at most 0.647 mV | /work/runs/comp/ped-mc-tt |
 | pedestal | ss_hot, 10 samples, 3.0 and 3.6 V | at most 0.761 mV (3.6 V) | /work/runs/comp/ped-mc-c3 |
 | pedestal | ss_cold, 10 samples, 3.0 and 3.6 V | at most 0.682 mV (3.6 V) | /work/runs/comp/ped-mc-c3 |
-| pedestal | ff_hot, 10 samples at 3.0 V, 3 at 3.6 V (the run was unfinished when this was written) | at most 0.647 mV | /work/runs/comp/ped-mc-c3 |
+| pedestal | ff_hot, 10 samples, 3.0 and 3.6 V | at most 0.647 mV (3.0 V) | /work/runs/comp/ped-mc-c3 |
 | q1n | tt | 19.88 fC, function_typ 0.60 % | /work/runs/comp/ch-tt |
 | i50 | tt | rate_50n 1.325 MHz, reset_settle 47.9 ns | /work/runs/comp/ch-tt |
 | q1n | ff_hot | 17.95 fC | /work/runs/comp/ch-ff |
 | i50 | ff_hot | rate_50n 1.352 MHz, reset_settle 54.0 ns | /work/runs/comp/ch-ff |
 
 Each run is `signoff sim signoff/hokdet.toml BENCH --corner CORNER --samples N -j 2 --out RUN`.
-Not run with this comparator: pedestal under mismatch at ff_hot, 3.6 V, samples 4 to 10, q1n under mismatch,
+Not run with this comparator: q1n under mismatch,
 the channel at ss_cold and ss_hot, stb, noise, leak, overload, startup and the self-test.
 
 ## The self-test (test mode, rows testmode and inj_step)
