@@ -457,3 +457,173 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   -0.25 mV. Not mended: it is review R1 (row comp_shift_mc, pending after three attempts). In the same
   run every self-test run took 28.7 minutes or more; tt, ss_cold and seven samples were stopped at
   30 minutes (row testmode, pending).
+
+
+## The self-test one sign a run, the matched comparator, the leaner injector, overload and start-up (third landing)
+Run folders named here are under /work/runs on the machine of 24 December (not kept); each figure
+names the signoff command that made it.
+
+### The self-test deck
+- One transient held both signs (128 packets, about 87 000 accepted points a sign at 64 packets).
+  Fix: one sign a run (pol, the lock's at = {pol = [0, 1]}), each with its own co-simulation: at tt
+  the 64-packet runs counted 32 and 32 with 95 925 and 97 965 points on the blocks before this
+  landing (signoff sim testmode --corner tt, /work/runs/main/tm64).
+- The test started at 5 us, while the power-on reset that now waits for the core (review R11)
+  released at 4.96 us at tt and 5.51 us at ff_hot (8-packet runs, /work/runs/main/m2-*). Fix: the
+  test starts at 8 us; the deck prints the release and fails if it comes later than 0.5 us before.
+- The margin figure first took the first deciding packet too, which follows the start-up with no
+  previous second part on C2 (about 10 mV less): -5.3 mV beyond VH at tt (pol 1) against +5.2 mV for
+  the later pairs. The architecture takes the margin with the previous cycle's second part on C2, so
+  pass_mv is the least over the later deciding packets and pass_first_mv the first's.
+- The 8-packet deck at twice its truncation tolerance, for the count's robustness to the solver: with xtrtol 40 it stopped with 'timestep too small' at node vref at
+  10.27 us (the second reset); with reltol 1e-5 and trtol 400 it stopped at 16.67 us in the fourth
+  reset, after 4 UP pulses from 8 packets with the count right up to there (signoff sim on a copy of
+  the configuration, /work/runs/main/tm8x2p1, tm8x2bp1; blocks before this landing). No extra pulse
+  was seen; the earlier record of 5 UP pulses was not reproduced. The stops are the PSP NaN of the
+  fifth look; not mended.
+- With this landing's blocks the 8-packet deck at the deck's own tolerances stopped with 'timestep
+  too small' at ff_hot, pol 1, at 11.35 us on node stb_lv (an STB rise), and at tt, pol 0, at
+  11.55 us on node vref in a trial merge (/work/runs/main/m2-ff_hot-1, /work/runs/int/tm8p0); other
+  runs ran through. The same trajectory-sensitive stop; not mended (signoff/pending).
+
+### Comparator and reset gate (review R1, R4)
+- The first cut was too slow: td_fast 64.6 ns and td_slow 138 ns at tt (limits 40 and 100)
+  (signoff sim comp --corner tt, /work/runs/comp/d1-tt). Cause: the stage-2 pair's 32 um2 of gate
+  sat on the 200 kOhm loads, so stage 1 lagged 33 ns. The mirror's 16 um2 at L 8 um slowed G4, and
+  the first logic stage's critical edge was pulled up by its 1 uA current-source load. Fix: a stage-2
+  pair of 9 um2, a mirror of 2/4 um, and O2 rising at the trip, so the first stage's NMOS makes the
+  critical edge. One inverter was dropped. The result was 28 and 77 ns at tt
+  (/work/runs/comp/d4-tt).
+- O2's swing set the slow-ramp delay. On a 0.01 V/us ramp, O2 took 110 ns to cross the first stage's
+  trip (development deck dev/tr2.sp on /work/runs/comp/d2-tt). Cause: at high gain O2 sits on a rail
+  and then integrates the growing stage-2 current, so the time goes as sqrt(C * swing / (gm2 * A1 *
+  ramp)). Fix: a first stage that trips near O2's low rail (about 0.5 V), less capacitance on O2, and
+  3 uA in stage 2.
+- The fully steered pair went into triode and loaded AMP. comp_up with AMP at 0.8 V put about 450 fF
+  of gate on AMP, against 85 fF for the comparator before (.ac at tt, dev/cin.sh). Cause: all 6 uA in
+  one 231 kOhm load put D1 at 1.37 V, and the small 0.5/1 um cascode needed about 1.45 V of V_SG, so
+  S1 met the tail (pair V_SD 0.03 V). Fix: a 2/1 um cascode and 217 kOhm loads. That gives 19 fF at
+  0.8 V and at most 96 fF more per comparator at any AMP.
+- More stage-1 gain from larger loads was not taken. 248 and 278 kOhm cut the stage-2 weight only
+  from 0.105 to 0.092 per mV. They put the pair back into triode at AMP 0.8 V (220 and 294 fF on
+  comp_up) (dev/cin1.sh, dev/sens.sh).
+- Larger stage-2 devices for matching were not taken. A 12/1.5 um pair with a 4/4 um mirror gave
+  td_slow 110.8 ns at ss_hot and sigma 0.89 mV on the fixed samples (/work/runs/comp/d6-mc). The pair
+  alone at 12/1.5 gave td_slow 101.9 ns at ss_hot, with sigma 0.751 and 0.761 mV at tt and ss_hot
+  (/work/runs/comp/d7-mc). Cause: the stage-2 gate sits on the 217 kOhm loads. The sigma that stands
+  is 0.770 to 0.775 mV at the four corners (/work/runs/comp/comp-mc1). Taken apart at tt (mismatch on
+  some devices only, dev/mmsplit.sh): input pair 0.57, stage-2 pair 0.22, mirror 0.16, loads about
+  0.15 mV.
+- The reset gate's NMOS pair could not correct the pedestal's supply slope. With the new comparators
+  the pedestal at tt was +0.02 mV at 3.0 V and -0.65 mV at 3.6 V (/work/runs/comp/ped-tt1).
+  Sensitivities on the extracted core, in mV per um of W at 3.0 and 3.6 V (dev/ped.sh): finisher +18.4
+  and +27.8, NMOS dummy -33.9 and -48.2, PMOS dummy +6.9 and +7.35. Cause: the two NMOS devices scale
+  with VDD in nearly the same ratio, so zeroing both ends needs the finisher at about 1.0 um and the
+  NMOS dummy at about 0.6 um. Such large cancelling charges would widen the spread under mismatch
+  (review R4). A negative constant would need the PMOS half above minimum size or the PMOS dummy
+  below it. Fix: only the constant was moved, with the PMOS dummy at 0.345 um. That gives +0.31 and
+  -0.28 mV at tt, 0.02 to 0.52 mV over the four corners (/work/runs/comp/ped-c2), and at most
+  0.647 mV in 10 samples at tt at both supply ends (/work/runs/comp/ped-mc-tt).
+- A process slip, not a design failure. `signoff run signoff/hokdet.toml --only faults` first runs a
+  clean baseline of every row at every corner, with about 11 simulations at once. That broke the
+  2-core share for about 5 minutes. It was stopped with no result (exit 143). Fix: the fault was
+  checked by `signoff sim ... comp` on a patched copy of HEAD instead. comp_shift read -6.65 to
+  -7.95 mV at the four corners and missed, as it must (/work/runs/comp/fault-comp). The layout fault
+  was checked by LVS on a patched copy, and it failed as it must (RSTF lacks one gate).
+- The reset gate refitted a second time, after the power-on reset of review R11 was merged: the
+  pedestal read +1.084, +0.908, +1.002, +1.33 mV at 3.0 V and +0.631 to +0.858 mV at 3.6 V at the
+  four corners (signoff sim pedestal, /work/runs/main/ped1). Cause: the fit above was made on a bench
+  whose core had not settled (the bench pedestal figure of review R11 below). Fix: the PMOS dummy
+  back to the PMOS half's own 0.3 um and the finisher 0.595 -> 0.57 um, from the sensitivities
+  above, which centres the two supply ends (bench pedestal, /work/runs/main/ped2).
+
+### One-shot, power-on reset and clamp (review R10, R11, R8)
+- Clamp for current pushed into SUM, first try: one PMOS, source on SUM, gate and n-well on VREF,
+  drain on VSS (20/1 um). It took 74 uA at SUM = VREF + 0.7 V, but leaked 28 fA into SUM at SUM = VREF
+  (tt, 27 C; 14 fA at L 2 um, 9.5 fA at L 4 um), and its own source diffusion into the VREF well
+  conducted 12 uA at VREF + 0.8 V (DC sweeps, /work/runs/os/dev/dev1.sp). Cause: a static device
+  with a diffusion on SUM and V_SG = 0 at rest has only about 8 decades between rest and 80 uA.
+  Fix: nothing on SUM but a gate (the sense) and a sink whose gate sits 0.8 V off at rest.
+- Second try: a small sensing PMOS (2/4 um, source on SUM, gate on VREF) into an inverter that drove
+  a large PMOS sink. It tripped at VREF + 0.42 V, but the sense alone leaked 5 fA at 27 C and 123 fA
+  at 70 C (0.3/4 um: 2.6 and 39 fA) at SUM = VREF (/work/runs/os/dev/dev4.sp). Cause: the hv PMOS's
+  subthreshold current at V_SG = 0 with 1 V across it. Fix: the sense is an NMOS with only its gate
+  on SUM, against a reference NMOS with its gate on VREF (a current comparator).
+- Third try (the comparator, N resting at VDD, 24 fF on N for stability, L 40 um): +100 uA for 2 us
+  still moved VREF by 1.35 mV at tt (/work/runs/os/dev/ovd_p100.sp, first version). Cause: N had to
+  fall 2.3 V from VDD on about 1 uA, 170 ns in which the reset gate's junctions took the current;
+  the sense's 54 fF of gate also coupled SUM's rise into N upward. Fix: N rests at about 1.8 V
+  (xmk, a PMOS from N with its gate on VREF), no capacitor on N, L 20 um: 0.08 mV.
+- Review R11, the power-on reset's release on a 2 us ramp: a development run at tt showed what the
+  0.12 us delay missed. While RST is held, the OTA swings SUM (and AMP with it) from 1.3 V down to
+  0.43 V and back (CDN high from 2.69 to 3.01 us), settling about 1.1 us after the ramp's end; the
+  ramp sense let BV charge from 2.87 us, so the old release at about 2.97 us came mid-swing
+  (/work/runs/os/dev/std_b2.sp). Fix: BV charged by 97 nA into about 140 fF (1.9 us) and held at 0
+  while either comparator is high during the hold: V_amp ends 0.80 mV (2 us ramp) and 0.81 mV
+  (1 us ramp) from VREF at tt (signoff sim startup, /work/runs/os/st2-tt).
+- The startup bench's first six-run version gave no t_ready_refs_us. Cause: a vector made with let
+  in run 3's plot can't be read after run 4's transient makes a new plot. Fix: results that outlive
+  a run are kept in control variables (set), as t_ready already was.
+- Bench tr found no edge with the longer power-on reset: its first CUP pulse at 3 us came while RST
+  was still held (t_por 3.88 us at tt). Fix: the stimulus starts at 8 us (/work/runs/os/tr2-tt).
+- The eight-segment overload bench took 23.7 minutes at tt in one run (signoff sim overload,
+  /work/runs/os/ov1-tt), near the bench's 30-minute limit on a shared machine. Fix: a parameter part
+  runs the signs apart (part = 1, 2), so the rows can carry at = {part = [1, 2]}; part = 0, both,
+  stays the default.
+- Bench pedestal at tt read 1.029 mV (3.0 V) and 0.878 mV (3.6 V) with the power-on reset of
+  review R11, against 0.136 and 0.095 mV on main (signoff sim pedestal --corner tt, /work/runs/os/ped-A
+  and /work/runs/os/ped-main). Cause, from waveforms of the two decks (/work/runs/os/dev/pedw_*.sp):
+  on main the old 0.12 us release came at 2.1 us, mid-swing, and left AMP railed at 2.02 V, SUM at
+  0.86 V and VREF 3.2 mV high and sinking at about 0.3 mV/us until the bench's first reset at 5 us;
+  V_amp after that reset stepped by about +0.74 mV and then drifted down with VREF, so the figure
+  taken 300 ns after RSTF read near zero. With the core settled (R11), V_amp sits at VREF + 0.03 mV
+  in reset and steps +1.1 mV: the reset gate's charge balance, fitted on the unsettled bench, is off
+  by about 1 mV. Not mended here: the finisher and dummy belong to hokdet_rstsw (another owner); the
+  new clamp's share is +0.03 to +0.04 mV (ped-B against the R8 run below).
+- Review R8, first cut (OPN taken from DLB, UP and DN from PUB and PDB through one gate, RST driven
+  from QB with a static PORB in place of the NOR RDB, the set gates taking BN in place of BLK's two
+  inverters; 10 devices fewer): the 8-packet self-test fell from 26 350 to 25 348 accepted points
+  (-3.8 %, 4 and 4 pulses equal to the analog count; signoff sim testmode --at npk=8,
+  /work/runs/os/tm8-base and tm8-r8), tr met at tt (T_r 224.9 ns, fall 106.7 ns, 4 fires, lag
+  19.5 ns, /work/runs/os/tr3-r8), but the pedestal at tt rose to 1.196 mV (3.0 V) and 1.11 mV (3.6 V),
+  +0.17 mV against the same netlist without these changes (/work/runs/os/ped-r8). Cause (inferred):
+  DLB's doubled load moves RSTF's and RSTB's edges, whose timing the reset gate's charge balance
+  is fitted to. Not taken.
+  A second cut without the OPN change (RST from QB, UP/DN from PUB/PDB, BN into the set gates) still
+  gave 1.151 and 1.005 mV (/work/runs/os/ped-r8b): RST's driver moves the balance too. Not taken; the
+  branch keeps the one-shot of review R11 alone.
+
+### Injector and up-shifter (review R8, R9, R13)
+- Candidate v3, second phase clustered (not taken). s2's gate taken from the squared delayed STB,
+  so that s2 closes and the bottom plate steps in one event. The 8-packet self-test at tt (dev)
+  stopped with 'timestep too small' at node vref at 5.05071 us, on test 1's POL edge, before any
+  STB edge, the same on a rerun. The same deck cut at 5.06 us ran through that edge. Cause: the
+  deck's trajectory-sensitive stop (the PSP NaN of the design failures' fifth look), moved onto
+  this trajectory by a change of loads on idle nodes. Fix: none in the circuit; see v4.
+- Candidate v4 with a 38 fF delay capacitor (5 x 5 um): the same stop at the same POL edge (dev).
+  With 5.2 x 5.2 um (41 fF) it ran through at tt and ff_hot (runs tm8-v4, tm8-v4-ffhot). Taken.
+  Every corner and mismatch sample of the self-test stays exposed to this stop; a cure needs the
+  simulator or the deck, not these blocks.
+- Packet residue independent of sign in v2: -0.35 mV a packet at tt (101.61 mV up, 102.30 mV
+  down). Cause: s2 leaves more of its channel charge on top as it opens than s1 does. Tried on the
+  inj bench at tt: s1's gate fall faster (xg1a L 5 um) -0.29 mV; s2's slower (xg2a L 16 um)
+  -0.32 mV, faster (L 3 um) -0.54 mV; a 4 um bottom-plate PMOS: unchanged. Fixed in v4 (delay
+  node on stbb, s2 closing with the bottom step, 3 um bottom PMOS): -0.02 mV (102.15 and
+  102.19 mV). Which of the three changes balanced it was not isolated.
+- A shorter phase gap (v4 with 14 fF, 3 x 3 um): 19,451 points against 19,156 at 41 fF on the
+  8-packet deck at tt (dev). Not taken: the gap's length does not set the cost.
+- The up-shifter's output inverter halved (0.3/0.6 um) to speed n1's rise: the points in the 5 ns
+  before STB falls stayed at 81 a falling edge (42 a rising edge). The falling edge's extra cost is
+  in the 1.2 V side and the latch's flip, not in Y's delay (3.9 ns at tt). Kept for the lighter n1.
+- v1 ordering: the bottom plate stepped 0.7 ns before s2 closed, with top floating at 0.1 V and
+  s1's gate still falling; no effect on the step (101.59 and 102.29 mV, the same as v2). v4 closes
+  s2 0.3 ns before the step.
+- Target not met: the 8-packet self-test at tt makes 19,156 points (26,019 before). By the
+  brief's ratio for the old design (87,000 for 64 packets of one sign from 26,019) that is about
+  64,000 a run, above 60,000. Per edge now (v4, tt): a rising edge 251 points, a falling edge 289,
+  a reset with its deciding packet about 1,040 beyond the edge. The resets (outside these blocks)
+  are about half of a run; the STB edges about 45 %.
+
+Figures of the 8-packet self-test with v4 (4 and 4 pulses, equal to the analog count, every run):
+tt 19,156, ss_cold 19,277, ss_hot 18,735, ff_hot 19,185 points (runs tm8-v4, tm8-v4-ss_cold,
+tm8-v4-ss_hot, tm8-v4-ffhot); before this branch 26,019 at tt (run tm8-base).
