@@ -111,7 +111,7 @@ Notes (written by hand):
 
     make sim                  # the whole channel on transistors at tt, 27 C: benches q1n, i50, testmode
     make sim CORNER=ss TEMP=70
-    make testmode N=64        # the self-test bench, sequencer co-simulated (N packets of each sign)
+    make testmode N=64        # the self-test bench, sequencer co-simulated: N packets, one run for each sign
     make tables               # gm/ID and delay tables that the sizes cite (tables/*.csv, generated)
     make layout               # the core's GDS from layout/hokdet_core.py, its DRC, LVS and C-only extraction
     make layout-png           # docs/core_layout.png from that GDS
@@ -147,33 +147,17 @@ signoff/pending, the project's one list of what is not met or not built yet, whi
   silent in transient, so it is an estimate and says so.
 - Solver settings for every bench are in signoff/hokdet.toml with their reasons; the stb and noise
   decks set a 1 mV node tolerance for the integrating state's operating point (design failures).
-- The self-test bench (128 packets and 64 resets on the whole channel, the sequencer co-simulated)
-  takes 26 to 27 minutes a run at each of the four corners with eight to nine runs sharing the
-  machine's 8 cores (signoff sim testmode, 23 December); each counted 32 and 32 pulses, equal to
-  the analog counts. Three recorded attempts to bring it to 8 minutes (docs/failures.md) did not
-  reach it, so its limit is 30 minutes and CI takes longer: its fourteen runs (four corners, ten
-  samples) are most of CI's time, and CI runs for more than an hour. The RTL's outputs leave the
-  co-simulation 30 ns after the clock edge, longer than the largest analog step, so that no
-  output lands inside a step already taken (the co-simulation cannot take a step back). One
-  mismatch sample's run stops with 'timestep too small' (signoff/pending, row testmode_mc).
-- CI of commit 39633ab failed its spec check after 5555 s, 16 % longer than this machine's whole
-  run of commit ba26de3 (80 minutes, the same netlists and decks): on CI's machine the self-test
-  runs go past their 30 minutes. Its printed lines do not name the failing row; that is an
-  inference from the timings. With the one-shot's new trip and the clamp the runs are longer still: in the .ci/run of
-  commit 8f55da8 on this machine tt and ss_cold were stopped at 30 minutes, ff_hot and ss_hot
-  finished in 28.7 and 29.6 minutes (32 and 32 pulses). Row testmode stands in signoff/pending as
-  not measured within CI. A fourth
-  look at the deck's numerics (docs/failures.md) found no faster setting that runs through and
-  counts right; a fifth found that the stops come from the analog circuit itself (the deck without
-  the co-simulation stops too): a NaN from a log() inside the PSP model at a Newton iterate far
-  from the solution, which the transient never recovered from in these runs; and that the time points
-  follow the truncation tolerance that still counts right: a faster self-test needs fewer
-  transitions and fewer devices in the blocks. In the .ci/run of commit 4de0f9d on this machine (24
-  December, 106 minutes, two other runs on the machine for most of it) all fourteen self-test runs
-  were stopped at 30 minutes; both rows stand in signoff/pending. The whole CI now takes about
-  100 minutes here, not the 60 minutes asked of it.
-- CI on commit 94dbc31 (23 December) passed in 79 minutes, with every self-test run then in
-  signoff/pending.
+- The self-test bench runs one sign a run (pol = 1: UP pulses, pol = 0: DN pulses): 64 packets and
+  32 resets on the whole channel with the sequencer co-simulated, its own co-simulation each. The
+  deck prints its accepted time points (row testmode_points holds them to 60 000 a run, the
+  self-test's cost held by counts, not seconds), the least distance by which V_amp passes the
+  threshold after a deciding packet's first part (pass_mv), and the power-on reset's release. The
+  RTL's outputs leave the co-simulation 30 ns after the clock edge, longer than the largest analog
+  step, so that no output lands inside a step already taken.
+- Some self-test runs still stop with 'timestep too small': a NaN from a log() inside the PSP model at
+  a Newton iterate far from the solution, which ngspice's transient does not recover from (design
+  failures). The rows testmode, testmode_mc and the points rows stand in signoff/pending with what
+  the runs show.
 
 ## Layout of the repository
 
