@@ -5,8 +5,6 @@ ls: level-shifter delays, hokdet_lsup and hokdet_lsdn at the corner's DVDD and V
 * output buffer in the channel; load: the injector's STB input (the real block, SUM at VREF).
 * lsdn: a 0/VDD pulse through 1 kOhm (about a small 3.3 V gate's output), 1 ns edges; load: the kit's
 * sg13g2_buf_1 on DVDD, the sequencer's input.
-* wake_y_v (review R13): a second hokdet_lsup with DVDD absent and A low wakes as its own VDD ramps from
-* 0 to the corner's VDD in 200 ns; its Y 40 ns after the ramp ends (low by design, near 0 V).
 .include $ROOT/spice/hokdet_lsup.spice
 .include $ROOT/spice/hokdet_lsdn.spice
 .include $ROOT/spice/hokdet_injector.spice
@@ -32,9 +30,6 @@ vind ind_s 0 pulse(0 {vdd} 20n 1n 1n 100n 200n)
 rind ind_s a_dn 1k
 xdn a_dn y_dn vdd dvdd 0 hokdet_lsdn
 xbl yb_dn y_dn dvdd 0 sg13g2_buf_1
-* ---- up-shifter waking with DVDD absent
-vvddw vddw 0 pwl(0 0 200n {vdd})
-xwk 0 y_wk vddw 0 0 hokdet_lsup
 .tran 10p 250n
 .meas tran tu_r trig v(a_up) val='dvdd/2' rise=1 targ v(y_up) val='vdd/2' rise=1
 .meas tran tu_f trig v(a_up) val='dvdd/2' fall=1 targ v(y_up) val='vdd/2' fall=1
@@ -42,5 +37,4 @@ xwk 0 y_wk vddw 0 0 hokdet_lsup
 .meas tran td_f trig v(a_dn) val='vdd/2' fall=1 targ v(y_dn) val='dvdd/2' fall=1
 .meas tran tpd_up_ns param='max(tu_r, tu_f)*1e9'
 .meas tran tpd_dn_ns param='max(td_r, td_f)*1e9'
-.meas tran wake_y_v find v(y_wk) at=240n
 .end

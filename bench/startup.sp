@@ -1,16 +1,12 @@
 startup: from the supply ramp to an integrating channel
-* Rows: startup (t_ready_us), startup_refs (t_ready_refs_us); v_amp_end_mv (review R11).
-* VDD, DVDD and I_REF ramp from 0; SUM starts at 0 V, no input current. Six runs:
-*   1  10 us ramp, the one-shot's state latches (PU, PD) reset at the start (0 V)
-*   2  10 us ramp, both latches set (1.5 V at the start of the ramp, as latches that woke up set)
-*   3  10 us ramp with the references ramped from 0 V as well (review R7, below)
-*   4  1 us ramp, latches reset                   5  2 us ramp, latches reset (review R11)
-*   6  10 us ramp, DVDD ramping 10 us after VDD (t_dvdd), latches reset (review R13)
-* Runs 1, 2, 4, 5 and 6 have the references present from the start (a DAC supplied apart from the
-* channel). t_ready is the time from VDD's ramp's end until RST has fallen for the last time and
-* V_amp has entered VREF +- 5 mV for the last time; t_ready_us is the worst of runs 1, 2, 4 and 5.
-* Each of runs 1, 2, 4, 5 and 6 fails if it ends with RST high or V_amp outside VREF +- 5 mV;
-* v_amp_end_mv is the largest |V_amp - VREF| at the end over those five runs (no charge on C2).
+* Rows: startup (t_ready_us), startup_refs (t_ready_refs_us).
+* VDD, DVDD and I_REF ramp from 0 in 10 us; SUM starts at 0 V, no input current. Runs 1 and 2 have
+* the references present from the start (a DAC supplied apart from the channel); the one-shot's
+* state latches (PU, PD) are started each way by their initial condition: run 1 both reset (0 V),
+* run 2 both set (1.5 V at the start of the ramp, as latches that woke up set).
+* t_ready is the time from the ramp's end until RST has fallen for the last time and V_amp has
+* entered VREF +- 5 mV for the last time; a run that ends with RST high or V_amp outside the band
+* fails. t_ready_us is the worse of runs 1 and 2.
 * Run 3 ramps the references with VDD from 0 V (their DAC supplied with the channel), latches reset
 * (review R7). Each reference is 1 kOhm and 10 nF, so VREF lags the ramp and settles with a 10 us
 * time constant; while it moves, the detector's 1 pF draws C_det dVREF/dt through the virtual ground
@@ -28,13 +24,8 @@ xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .ic v(xch.xos.pu)={latch0} v(xch.xos.pd)={latch0}
 .save v(xch.rst) v(xch.amp) v(vref) v(vdd)
 .control
-* results that outlive a run's plot are kept in control variables
 set worst_text = 0
-set endw_text = 0
-set refs_text = 0
-foreach run 1 2 3 4 5 6
-  * set the run's ramp, latches and references
-  set rmp_text = 10u
+foreach run 1 2 3
   if $run = 2
     alterparam latch0=1.5
     reset
@@ -44,24 +35,7 @@ foreach run 1 2 3 4 5 6
     alterparam ref_ramp=1
     reset
   end
-  if $run = 4
-    alterparam ref_ramp=0
-    alterparam t_ramp=1u
-    reset
-    set rmp_text = 1u
-  end
-  if $run = 5
-    alterparam t_ramp=2u
-    reset
-    set rmp_text = 2u
-  end
-  if $run = 6
-    alterparam t_ramp=10u
-    alterparam t_dvdd=10u
-    reset
-  end
-  echo "startup: run $run"
-  if $run <> 3
+  if $run < 3
     tran 20n 40u uic
     let t_last = 39.9u
   else
@@ -80,14 +54,7 @@ foreach run 1 2 3 4 5 6
     echo "Error: RST is still high at the end of run $run"
     quit 1
   end
-  if $run <> 3
-    let endw = $endw_text
-    if dev_end > endw
-      let endw = dev_end
-    end
-    set endw_text = "$&endw"
-    let dev_end_mv = dev_end*1e3
-    echo "run $run: V_amp ends $&dev_end_mv mV from VREF"
+  if $run < 3
     if dev_end > 5m
       echo "Error: V_amp is outside VREF +- 5 mV at the end of run $run"
       quit 1
@@ -102,8 +69,8 @@ foreach run 1 2 3 4 5 6
   if t_band > t_fall
     let t_ready = t_band
   end
-  if ($run <> 3) and ($run <> 6)
-    let t_us = (t_ready - $rmp_text)*1e6
+  if $run < 3
+    let t_us = (t_ready - 10u)*1e6
     if t_us < 0
       let t_us = 0
     end
@@ -112,8 +79,7 @@ foreach run 1 2 3 4 5 6
       let worst = t_us
     end
     set worst_text = "$&worst"
-  end
-  if $run = 3
+  else
     let devref = abs(v(vref) - 1.0)
     meas tran ref_end find devref at=$&t_last
     if ref_end > 0.2m
@@ -129,12 +95,9 @@ foreach run 1 2 3 4 5 6
     end
     let t_set_us = t_set*1e6
     echo "run 3: VREF settled at $&t_set_us us, t_ready after it $&t_ready_refs_us us"
-    set refs_text = "$&t_ready_refs_us"
   end
 end
 let t_ready_us = $worst_text
-let t_ready_refs_us = $refs_text
-let v_amp_end_mv = $endw_text*1e3
-print t_ready_us t_ready_refs_us v_amp_end_mv
+print t_ready_us t_ready_refs_us
 .endc
 .end

@@ -395,11 +395,11 @@ rx = max(r.bbox[2] for r in (r1, r2, r3, r4, r5)) + 1.0
 rs = Row(rx, y_sum - 1.0, flip=True).build(
     [{"kind": "p", "net": "VSS", "devs": [
         (nmos(0.375, 0.5, 1), ["A", "A"], "RSTB"),    # XMD, NMOS dummy
-        (nmos(0.57, 0.45, 1), ["A", "B"], "RSTF"),   # XMF, finisher
+        (nmos(0.595, 0.45, 1), ["A", "B"], "RSTF"),   # XMF, finisher
         (nmos(1, 1, 1), ["A", "B"], "RST")]},         # XMN, main gate
      {"kind": "n", "net": "VREF", "devs": [
         (pmos(0.3, 0.4, 1), ["A", "B"], "RSTB"),      # XMP, PMOS half
-        (pmos(0.3, 0.4, 1), ["A", "A"], "RSTF")]}],  # XMDP, PMOS dummy, beside the PMOS half
+        (pmos(0.3, 0.4, 1), ["A", "A"], "RSTF")]}],   # XMDP, PMOS dummy, beside the PMOS half
     ["A", "VREF", "B"], ["VSS", "RSTF", "s1", "RST", "s2", "RSTB"], {"RST": "R", "RSTF": "R", "RSTB": "R"}, gap=1.0,
     lean={"A"})
 assert abs(rs.Y(rs.ytrack[("b", "A")]) - y_sum) < 1e-6 and abs(rs.Y(rs.ytrack[("b", "VREF")]) - y_vref) < 1e-6

@@ -14,9 +14,8 @@
 * RSTB: the complement of RSTF, fast: it rises as the finisher opens (hokdet_rstsw needs that).
 * RSTF: rises with RST, falls about 20 ns after RST is down (low-threshold sense + starved delay).
 * POR: RST is held high and the latches reset until the bias current flows, VDD is above V_DET
-* (about 2.4 V tt, 2.10-2.62 V over corners, bench por), VDD has stopped rising (below about 0.2 V/us)
-* and both comparators are low; then BV, charged from I_REF, releases it about 1.9 us later, several
-* of the OTA's bias time constants, so the core has settled before the loop opens (reviews DR1, R11).
+* (about 2.4 V tt, 2.10-2.62 V over corners, bench por) and VDD has stopped rising (below about 0.2 V/us);
+* then BV, charged from I_REF, releases it about 0.12 us later (review DR1).
 * Supply current: IT diode 1 uA + NMOS-side diode 1 uA + POR level detector 0.5 uA static; I_OS
 * 1 uA only during a pulse, the trip sink's 0.5 uA only at the ramp's end, the blanking's 0.5 uA
 * only while RSTF is up.
@@ -40,7 +39,7 @@ xtbp TB TD VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1     $ 3x the NMOS: the trip nea
 xttn T TB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ T = TD restored, high at the trip: resets the latches
 xttp T TB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1      $ 2x the NMOS, minimum L: a sharp edge into the latches
 * ================= power-on reset =================
-* Holds POR high (RST high, latches reset) while any of these holds, then releases about 1.9 us
+* Holds POR high (RST high, latches reset) while any of these holds, then releases about 0.12 us
 * after the last one clears (BV charged from I_REF): (1) the bias current does not flow (VDD below about 2 V): nothing
 * charges BV; (2) VDD is below V_DET = V_SG(p) + V_GS(n) + V_GS(n sense), about 2.39 V at tt (2.10 V
 * ff 70 C, 2.44 V ss 70 C, 2.62 V ss 0 C; bench por, falling VDD), at least 300 mV under the lowest
@@ -48,8 +47,7 @@ xttp T TB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1      $ 2x the NMOS, minimum L: a
 * see signoff/hokdet.toml, rows por_*); (3) VDD is still rising faster than
 * about 0.2 V/us. (3) is needed because VDD couples into SUM through the OTA's internal nodes
 * (tail, folding nodes, about 1 pF of input-pair gate) at about 22 fF/V: every 23 mV that VDD rises
-* after the last reset leaves 5 mV on V_amp, so the reset must outlast the supply's ramp; (4) a
-* comparator is high while POR is: the core, held in reset, has not yet brought AMP between VL and VH.
+* after the last reset leaves 5 mV on V_amp, so the reset must outlast the supply's ramp.
 * At a supply already up at t = 0 (operating point) none holds: BV sits at VDD and POR is low.
 * Static current 0.5 uA (level detector 0.25 uA + its sense 0.25 uA); the ramp sense draws none at rest.
 * -- (2) level: diode stack from VDD into a 0.25 uA sink; the sense NMOS pulls E low once the
@@ -68,18 +66,11 @@ xsp2 H2 IT H1 VDD sg13_hv_pmos w=0.5u l=4u ng=1
 xsp3 H IT H2 VDD sg13_hv_pmos w=0.5u l=4u ng=1
 xhbn HB H VSS VSS sg13_hv_nmos w=1u l=1u ng=1        $ HB = not H, trip near 0.8 V (weak PMOS): HB falls early on H's rise
 xhbp HB H VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
-* -- release delay: BV charged by about 0.1 uA from I_REF, held at 0 by E (2), HB (3) or a comparator (4)
-* The delay must outlast the core's recovery from the hold: on a 2 us ramp at tt the OTA swings SUM
-* from 1.3 V to 0.43 V and back, settling about 1.1 us after the ramp's end (dev deck, /work/runs/os/dev/std_b2.sp).
-xmpp1 BV1 IT VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1   $ three quarter units of xmpd in series, as xsp1-3: about 97 nA, flows only when the bias current does (1)
-xmpp2 BV2 IT BV1 VDD sg13_hv_pmos w=0.5u l=4u ng=1
-xmpp3 BV IT BV2 VDD sg13_hv_pmos w=0.5u l=4u ng=1
-xbre BV E VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1     $ holds BV at 0 while VDD < V_DET: sinks the 0.1 uA with E well above V_T
+* -- release delay: BV charged by 1 uA from I_REF, held at 0 by E (2) or HB (3)
+xmpp BV IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1       $ one unit of xmpd: 1 uA, flows only when the bias current does (1)
+xbre BV E VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1     $ holds BV at 0 while VDD < V_DET: sinks the 1 uA with E well above V_T
 xbrh BV HB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1    $ holds BV at 0 while VDD rises
-xbru BV CUP BX VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  $ holds BV at 0 while CUP is high, during the hold only (xbrp)
-xbrd BV CDN BX VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  $ the same for CDN
-xbrp BX POR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ open once POR is low, so that no comparator reaches BV in operation
-xmcp VSS BV VSS VSS sg13_hv_nmos w=8u l=4u ng=1      $ C_P, about 140 fF: 97 nA takes BV to POR's trip in 1.9 us at tt (RST falls 1.9 us after the last hold clears, dev deck above)
+xmcp VSS BV VSS VSS sg13_hv_nmos w=4u l=4u ng=1      $ C_P, about 70 fF: 1 uA takes BV to VDD/2 in about 0.12 us
 xipn POR BV VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1    $ POR = not BV
 xipp POR BV VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
 * ================= UP latch (NOR latch, reset-dominant) =================

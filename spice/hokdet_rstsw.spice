@@ -22,16 +22,14 @@
 XMN  A RST  B VSS sg13_hv_nmos w=1u l=1u ng=1
 * PMOS half: minimum size (0.3/0.4) in an n-well at VREF, so no back bias and no junction bias on SUM
 XMP  A RSTB B VREF sg13_hv_pmos w=0.3u l=0.4u ng=1
-* finisher: NMOS at minimum L for the least charge; W 0.57 um with both dummies below centres the
-* pedestal between the supply ends: +0.27 to +0.36 mV at 3.0 V, -0.38 to -0.42 mV at 3.6 V over the
-* four corners (bench pedestal, extracted core) (about +18 and +28 mV per um of W at 3.0 and 3.6 V on V_amp); R_on
-* about 5 kOhm at ss, 3.0 V, so R_on*C2 = 0.5 ns settles the residue well within its 20 ns
-XMF  A RSTF B VSS sg13_hv_nmos w=0.57u l=0.45u ng=1
+* finisher: NMOS at minimum L for the least charge; W 0.575 um with the NMOS dummy below sets the
+* pedestal near zero at both supply ends (about +30 mV per um of W at 3.3 V on V_amp); R_on about
+* 5 kOhm at ss, 3.0 V, so R_on*C2 = 0.5 ns settles the residue well within its 20 ns
+XMF  A RSTF B VSS sg13_hv_nmos w=0.595u l=0.45u ng=1
 * NMOS dummy on SUM: source and drain on A, gate on RSTB: takes back the finisher's charge (about
-* -34 and -48 mV per um of W at 3.0 and 3.6 V); L 0.5 um, W 0.375 um
+* -48 mV per um of W at 3.3 V); L 0.5 um, W 0.375 um from the two-width fit above
 XMD  A RSTB A VSS sg13_hv_nmos w=0.375u l=0.5u ng=1
-* PMOS dummy on SUM: the PMOS half's own device (0.3/0.4, n-well at VREF), source and drain on A, gate
-* on RSTF: closes as the PMOS half opens and takes back its VDD-independent channel charge (about
-* +7 mV per um of W on V_amp)
+* PMOS dummy on SUM: the PMOS half's own device (0.3/0.4, n-well at VREF), source and drain on A,
+* gate on RSTF: closes as the PMOS half opens and takes back its VDD-independent channel charge
 XMDP A RSTF A VREF sg13_hv_pmos w=0.3u l=0.4u ng=1
 .ends hokdet_rstsw

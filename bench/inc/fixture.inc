@@ -7,14 +7,13 @@
 * (VDD is 0 V then) and the reference capacitors at their levels, so no operating point is guessed.
 * I_REF: 1 uA from a current source with 1 GOhm in parallel (review DR6).
 * Detector: the collecting electrode, 1 pF to ground; its leakage is part of I_in.
-* Three options that decks set after this file (a later .param wins): ref_ramp = 1 ramps the references
-* with VDD from 0 V (their DAC supplied with the channel); a supply step: VDD moves by dv_step
-* in 10 ns at t_step1 and back at t_step2 (defaults far beyond any run: no step); and t_dvdd, the
-* delay of DVDD's ramp after VDD's (default 0: both ramp together).
-.param t_ramp=2u ref_ramp=0 dv_step=0 t_step1=1 t_step2=2 t_dvdd=0
+* Two options that decks set after this file (a later .param wins): ref_ramp = 1 ramps the references
+* with VDD from 0 V (their DAC supplied with the channel), and a supply step: VDD moves by dv_step
+* in 10 ns at t_step1 and back at t_step2 (defaults far beyond any run: no step).
+.param t_ramp=2u ref_ramp=0 dv_step=0 t_step1=1 t_step2=2
 vvdd vdd 0 pwl(0 0 {t_ramp} {vdd} {t_step1} {vdd} {t_step1+10n} {vdd+dv_step} {t_step2} {vdd+dv_step}
 + {t_step2+10n} {vdd})
-vdvdd dvdd 0 pwl(0 0 {t_ramp} {dvdd}) td={t_dvdd}
+vdvdd dvdd 0 pwl(0 0 {t_ramp} {dvdd})
 vref_s vref_s 0 pwl(0 {1.0*(1-ref_ramp)} {t_ramp} 1.0)
 rref vref_s vref 1k
 cref vref 0 10n ic={1.0*(1-ref_ramp)}

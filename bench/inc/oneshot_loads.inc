@@ -5,8 +5,8 @@ xlr1 VREF RST VREF 0 sg13_hv_nmos w=1u l=1u ng=1
 * RSTB: the PMOS half (0.3u x 0.4u, n-well at VREF) and the NMOS dummy's gate (0.375u x 0.5u)
 xlb1 VREF RSTB VREF VREF sg13_hv_pmos w=0.3u l=0.4u ng=1
 xlb2 VREF RSTB VREF 0 sg13_hv_nmos w=0.375u l=0.5u ng=1
-* RSTF: the finisher's gate (0.57u x 0.45u) and the PMOS dummy's (0.3u x 0.4u, n-well at VREF)
-xlf1 VREF RSTF VREF 0 sg13_hv_nmos w=0.57u l=0.45u ng=1
+* RSTF: the finisher's gate (0.595u x 0.45u) and the PMOS dummy's (0.3u x 0.4u, n-well at VREF)
+xlf1 VREF RSTF VREF 0 sg13_hv_nmos w=0.595u l=0.45u ng=1
 xlf2 VREF RSTF VREF VREF sg13_hv_pmos w=0.3u l=0.4u ng=1
 * UP, DN: a level-shifter input and an OR-gate input each (kit devices' gates) plus route
 xlu1 0 UP 0 0 sg13_hv_nmos w=1u l=0.45u ng=1

@@ -1,79 +1,20 @@
-# hokdet_comp: the matched comparator
+# hokdet_comp: the trip shift's window under mismatch
 
-hokdet_comp (spice/hokdet_comp.spice) is the channel's continuous-time comparator. You use two of
-them: comp_up with INP on AMP and INN on VH, and comp_dn with INP on VL and INN on AMP. OUT goes high
-when INP passes INN less delta, where delta is a designed inward trip shift of about 7 mV toward
-VREF. It draws about 11 uA from VDD on the 1 uA that hokdet_bias sinks from IB.
+Status (23 December): the matched comparator whose figures stand below (resistor-loaded, about
+250 um2 of input pair) met the window, but its 0.54 and 0.62 pF of input gate on AMP broke the
+channel's rate at 50 nA and its pedestal (docs/failures.md), and it was withdrawn. The comparator in
+spice/hokdet_comp.spice is the one before it, whose trip sigma is about 2.7 mV; row comp_shift_mc
+holds it to the window below and stands in signoff/pending until a matched comparator with a small
+input capacitance replaces it. A second matched design, large source followers in front of that
+pair, met the window but missed both delay rows and the channel's pedestal, and was not taken
+(docs/failures.md). A third, auto-zeroed during the reset (branch wip-comp3), held every sample in
+the window at the four corners but its sigma at ff_hot is 0.95 mV; it was run on the channel at tt
+only and is not merged (docs/failures.md). The window's derivation holds for any comparator.
 
-## How it works
-
-The input pair is a PMOS pair in its own n-well, 9 fingers on INP and 10 on INN of one 4.8/2 um
-unit (86 and 96 um2). At the trip both sides carry the same current, so the 10-finger side needs
-less gate drive, and the ratio 10/9 sets delta = ln(10/9)/(gm/ID), 7.15 mV at tt. Two PMOS
-cascodes with their gates on VSS hold the pair's drains still, and two rppd resistors of 217 kOhm
-are the loads. A resistor has no threshold, so the loads add little offset, and stage 1 gains
-about 9.5. Stage 2 is a PMOS pair on a 4 um-long NMOS mirror. Its output O2 drives a first logic
-stage whose load is a 1 uA current source, so that stage trips near 0.5 V whatever VDD is. One
-inverter then drives OUT.
-
-The trip's random offset comes mostly from the input pair (about 0.67 mV of sigma from its area).
-The later stages add about 0.3 mV, divided by stage 1's gain. The input pair is as large as the
-channel allows, since its gate loads AMP.
-
-## Load on AMP
-
-An .ac at tt, 3.3 V and 1 MHz (development deck, each comparator alone, AMP swept from 0.8 to
-1.2 V) gives the input capacitance on AMP below, beside the comparator that stood before.
-
-| AMP | comp_up | comp_dn | both | both, comparator before |
-|---|---|---|---|---|
-| 0.8 V | 19 fF | 145 fF | 164 fF | 85 fF |
-| 1.0 V (VREF) | 34 fF | 183 fF | 217 fF | 107 fF |
-| 1.2 V | 143 fF | 170 fF | 312 fF | 162 fF |
-
-Each comparator adds at most 96 fF. comp_dn carries the most, because its AMP device sits
-below threshold with its well held by VL's device, so its gate sees the depletion capacitance.
-comp_up's AMP device carries the tail current, and its source and well follow AMP.
-
-Keep the fully steered drain below the pair's tail. With the input 0.4 V from the threshold, all
-6 uA flow in one load, and a larger resistor or a smaller cascode puts the pair into triode. Its
-gate capacitance then rises to about 300 fF.
-
-## Figures (bench comp, on the schematic)
-
-Run `signoff sim signoff/hokdet.toml comp --corner tt,ss_cold,ss_hot,ff_hot --samples 10 -j 2 --out
-/work/runs/comp/comp-mc1` (24 December 2026):
-
-| corner | shift | shift over 10 samples | sigma | td_fast | td_slow | gain | current |
-|---|---|---|---|---|---|---|---|
-| tt | 7.15 mV | 5.65 to 8.85 mV | 0.770 mV | 28.1 ns | 77.5 ns | 84.3 dB | 11.06 uA |
-| ss_cold | 6.75 mV | 5.25 to 8.45 mV | 0.775 mV | 28.0 ns | 77.3 ns | 83.5 dB | 11.03 uA |
-| ss_hot | 8.05 mV | 6.65 to 9.85 mV | 0.769 mV | 30.6 ns | 80.2 ns | 83.5 dB | 11.03 uA |
-| ff_hot | 7.85 mV | 6.35 to 9.55 mV | 0.771 mV | 28.7 ns | 75.1 ns | 85.0 dB | 11.09 uA |
-
-The bench's DC sweep steps 0.1 mV, so each shift reads to about 0.1 mV. Sigma is taken over the
-10 fixed samples of each corner.
-
-## The channel with this comparator (extracted core, 24 December 2026)
-
-The reset gate's PMOS dummy was refitted to this comparator's load on AMP (0.345 um, from 0.3 um;
-spice/hokdet_rstsw.spice). You find the channel's figures below, each with the run that made it.
-
-| bench | corner | figures | run |
-|---|---|---|---|
-| pedestal | four corners, 3.0 and 3.6 V | 0.02 to 0.52 mV (tt +0.31 and -0.30 mV) | /work/runs/comp/ped-c2 |
-| pedestal | tt, 10 samples, 3.0 and 3.6 V | at most 0.647 mV | /work/runs/comp/ped-mc-tt |
-| pedestal | ss_hot, 10 samples, 3.0 and 3.6 V | at most 0.761 mV (3.6 V) | /work/runs/comp/ped-mc-c3 |
-| pedestal | ss_cold, 10 samples, 3.0 and 3.6 V | at most 0.682 mV (3.6 V) | /work/runs/comp/ped-mc-c3 |
-| pedestal | ff_hot, 10 samples, 3.0 and 3.6 V | at most 0.647 mV (3.0 V) | /work/runs/comp/ped-mc-c3 |
-| q1n | tt | 19.88 fC, function_typ 0.60 % | /work/runs/comp/ch-tt |
-| i50 | tt | rate_50n 1.325 MHz, reset_settle 47.9 ns | /work/runs/comp/ch-tt |
-| q1n | ff_hot | 17.95 fC | /work/runs/comp/ch-ff |
-| i50 | ff_hot | rate_50n 1.352 MHz, reset_settle 54.0 ns | /work/runs/comp/ch-ff |
-
-Each run is `signoff sim signoff/hokdet.toml BENCH --corner CORNER --samples N -j 2 --out RUN`.
-Not run with this comparator: q1n under mismatch,
-the channel at ss_cold and ss_hot, stb, noise, leak, overload, startup and the self-test.
+The comparator trips delta inside its threshold (VH - delta for comp_up, VL + delta for comp_dn),
+delta = 7 mV nominal, set by the input pair's finger ratio (10/9 in the comparator that stands). Row comp_shift holds the nominal
+delta to 5.5-8.5 mV at each corner. Row comp_shift_mc holds each mismatch sample (10 at each of
+four corners) to the window below: what the self-test and the charge band allow one comparator.
 
 ## The self-test (test mode, rows testmode and inj_step)
 
@@ -105,3 +46,28 @@ The most is ss_cold's 21.73 fC at 7.05 mV: 5.8 % below 23 fC, so delta may fall 
 
 delta of each sample at least 3 mV (2.75 rounded up) and at most 15 mV (15.5 rounded down, for the
 rest of the channel's mismatch in the same band): row comp_shift_mc, min 3, max 15.
+
+## Figures of the withdrawn matched comparator (bench comp, signoff sim, 23 December 2026, on the schematic)
+
+`signoff sim signoff/hokdet.toml comp --corner tt,ss_cold,ss_hot,ff_hot --samples 10 --out /work/runs/comp-mc2 -j 2`:
+
+| corner | shift nominal | shift over 10 samples | sigma | td_fast | td_slow | gain | current |
+|---|---|---|---|---|---|---|---|
+| tt | 6.55 mV | 5.25 to 7.35 mV | 0.63 mV | 33.3 ns | 76.9 ns | 83.5 dB | 10.8 uA |
+| ss_cold | 6.35 mV | 5.05 to 7.05 mV | 0.59 mV | 32.9 ns | 78.1 ns | 83.3 dB | 10.6 uA |
+| ss_hot | 7.65 mV | 6.15 to 8.55 mV | 0.67 mV | 37.4 ns | 90.0 ns | 82.9 dB | 11.0 uA |
+| ff_hot | 7.05 mV | 5.45 to 7.85 mV | 0.71 mV | 35.4 ns | 89.5 ns | 83.3 dB | 11.1 uA |
+
+The gain column is bounded by the bench's 0.1 mV sweep step (83 to 84 dB whenever the comparator's
+gain is higher). Under mismatch the supply current reaches 11.8 uA and the slow-ramp delay 94.6 ns
+(ss_hot) in single samples; the rows hold them at the nominal corners.
+
+## The channel with this comparator (signoff sim, 23 December 2026, on the schematic)
+
+- q1n, `--corner ss_cold,ff_hot --samples 10 --out /work/runs/comp-q1n-mc`: q_per_pulse 21.87 fC
+  (ss_cold) and 18.01 fC (ff_hot); under mismatch 21.73 to 22.51 fC (ss_cold) and 17.87 to
+  18.09 fC (ff_hot): row q_per_pulse_mc_corners met.
+- q1n, `--corner tt --out /work/runs/comp-q1n-tt` (with the locked row's 10 samples): 19.89 fC,
+  function_typ 0.53 %, under mismatch 19.73 to 19.99 fC.
+- stb, four corners, `--out /work/runs/comp-stb2`: pm_reset 64.2 to 69.6 deg, pm_integrate 76.4
+  to 85.7 deg, with the pair's larger gate capacitance on AMP.

@@ -463,6 +463,22 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
 Run folders named here are under /work/runs on the machine of 24 December (not kept); each figure
 names the signoff command that made it.
 
+- The blocks of this landing together (the matched comparator with the refitted reset gate, the
+  one-delay-node injector and the up-shifter that wakes low, the power-on reset that waits for the
+  core and the sensed clamp; main at commit 6a5df00) failed the whole .ci/run on a fresh clone of
+  commit 5aac895 (this machine, 8 cores, nothing else running, 97.6 minutes): 38 of 63 items, and
+  rows met before were lost to 'timestep too small' at node vref in q1n (tt samples 2 and two more,
+  ss_cold sample 1 and one more), startup (tt), overload (tt, part 2), supply (tt), and q1n at
+  ss_cold found no third UP pulse (measure tup3). The self-test itself ran through in 26 of 28 runs:
+  32 pulses every one, 67 614 to 70 677 accepted points a run; tt pol 1 samples 6 and 8 stopped
+  (stb_lv at 92.95 us, vref at 8.05 us). Cause not found: the stops are the PSP NaN of the fifth
+  look, now met on more trajectories; which block made them more frequent was not isolated, and
+  q1n's missing pulse at ss_cold was not looked at. Fix: none yet; the blocks were taken back out
+  of main's tree (they stay in its history: the merges of wip-inj, wip-os and wip-comp and the
+  refit in commits 93b6c0f, f8d2677, 06f128a and 5aac895 restore them), and main keeps the blocks
+  of the corners landing with the self-test one sign a run. To take them again, first run q1n,
+  startup, supply and overload at tt with 10 samples and find the trajectory that stops.
+
 ### The self-test deck
 - One transient held both signs (128 packets, about 87 000 accepted points a sign at 64 packets).
   Fix: one sign a run (pol, the lock's at = {pol = [0, 1]}), each with its own co-simulation: at tt

@@ -32,7 +32,7 @@ Each consumer holds its IB pin with a diode-connected sg13_hv_pmos to VDD and mi
   edge >= 50 ns); RSTF high closes the finisher and falls about 20 ns after RST has fallen; RSTB is
   the complement of RSTF, with fast edges. As the finisher opens, RSTB turns the PMOS half off and the
   NMOS dummy on, and RSTF turns the PMOS dummy on: each switch's dummy turns the other way at the same
-  instant. RSTF's gate load: the finisher (NMOS 0.57/0.45) and the PMOS dummy (0.3/0.4); RSTB's: the
+  instant. RSTF's gate load: the finisher (NMOS 0.595/0.45) and the PMOS dummy (0.3/0.4); RSTB's: the
   PMOS half (0.3/0.4) and the NMOS dummy (0.375/0.5); RST's: the main gate (1/1). UP (or DN) is a 0/VDD pulse of width T_r for a reset fired by CUP (or CDN).
   Power-on reset inside: RST held until the bias current flows, VDD is above about 2.6 V and no
   longer rising.

@@ -1,7 +1,7 @@
 # hokdet review table
 
 One row for each finding of the design review of the plan (DR1 to DR9), each case of the second
-review of the plan (SR1, SR2) each finding of the review of the first landing (R1 to R7) and of the corners landing (R8 to R13), with
+review of the plan (SR1, SR2) and each finding of the review of the first landing (R1 to R7), with
 the test or run that covers it and its latest result. Results name the run that made them. "The
 full run of 23 December" is `.ci/run` on a fresh clone of commit e78b504 (the core drawn and
 extracted, the matched comparator since withdrawn); figures of benches without a comparator (ota,
@@ -22,19 +22,19 @@ item stands in signoff/pending.
 | DR9 up-shifter's hardest supply pair never run | lsup sized for DVDD 1.08 V against VDD 3.6 V | row ls_up_delay (bench ls) at ff_hot; testmode at ff_hot; crossings sf and fs at both supply pairs | ls_up_delay 3.55 to 4.74 ns over the four corners (full run of 23 December); testmode at ff_hot 32 and 32 pulses (signoff sim testmode, 23 December, the blocks that stand); ls_up_delay 3.17 to 4.41 ns at the eight crossings, 3.55 ns at sf 0 C with 3.6 V against 1.08 V; at the crossings every row held but rate_50n at x_ff_wcs, 1.178 MHz (make crossings, 23 December, docs/crossings.md); with the one-shot's trip referred to VDD it is 1.2555 MHz, and 1.277 and 1.328 MHz at x_ss_cold_3v6 and x_fs_3v6, the next lowest before (signoff sim crossings/crossings.toml i50, 23 December); make crossings rerun whole with the blocks that stand (24 December, docs/crossings.md): every row met at the eight crossings, rate_50n 1.255 to 1.489 MHz, ls_up_delay and the rest as the table gives |
 | SR1 self-test margin omits the injector's 3 % | C_inj fitted on the extracted C2 (99.96 fF of capacitor and 1.17 fF of SUM-to-FB wiring): 10.36 fF; each packet's step held to 100.5-103.5 mV | rows inj_step, inj_step_mc (bench inj) | nominal 101.81 to 102.27 mV over the four corners; 10 samples a corner 101.02 to 102.58 mV, and 100.54 to 102.79 mV on a second draw (--seed 2) (signoff sim inj, four corners, 23 December, extracted core); the deck starts with the reset closed and opens it as the one-shot does, so every operating point converges; margin under mismatch about 3 sigma of C_inj's own matching |
 | SR2 no gating row holds SUM leakage for 1 pA | a gating leakage row, injector included, gmin shown negligible | rows sum_leak_hot, sum_leak_typ, sum_leak_gross_*, sum_leak_gmin (bench leak) | as in DR8; the gross rows add the core's and the injector's magnitudes |
-| R1 comparator's random offset four times its share | trip sigma <= 0.8 mV at every corner | row comp_shift_mc (10 samples at each corner, window 3 to 15 mV derived in docs/comparator.md), q_per_pulse_mc_corners | mended by the matched continuous-time comparator (17 devices, 86 and 96 um2 input pair under cascodes on rppd loads): trip sigma 0.769 to 0.775 mV, every one of 40 samples at 5.25 to 9.85 mV (signoff sim comp, four corners, 10 samples, run comp-mc1, 24 December); the four earlier attempts are in the design failures |
-| R2 self-test not measured in CI | testmode and testmode_mc in CI at every corner | rows testmode, testmode_mc; one sign a run (see R8) | not yet met in CI: the deck's trajectory-sensitive stop (the PSP NaN of the design failures) still ends some runs (8-packet deck at ff_hot, pol 1, 24 December); signoff/pending |
+| R1 comparator's random offset four times its share | trip sigma <= 0.8 mV at every corner | row comp_shift_mc (10 samples at each corner, window 3 to 15 mV derived in docs/comparator.md), q_per_pulse_mc_corners | not mended: a matched comparator reached 0.59 to 0.71 mV but put 1.2 pF on AMP and broke rate_50n (1.12 to 1.19 MHz) and the pedestal (3.4 to 16.9 mV) in the full run of 23 December; it was withdrawn. A second attempt, large matched source followers in front of that pair, reached 0.71 to 0.85 mV and held every sample in the window but missed both delay rows (td_fast 57 to 66 ns, td_slow 120 to 138 ns) and left the pedestal at 7.4 to 222 mV at tt (signoff sim comp, pedestal, 23 December); not taken. The comparator that stands spans -0.65 to 9.15 mV (signoff sim comp --samples 10, four corners, 23 December); a third attempt, offsets stored on coupling capacitors during the reset (three stages, the trip shift from a capacitor ratio), held every one of the 40 samples in the window (5.36 to 8.11 mV) with sigma 0.68, 0.51, 0.63 mV at tt, ss_cold, ss_hot but 0.95 mV at ff_hot, all comp rows met (signoff sim comp, four corners, 10 samples, 23 December); not merged, run on the channel at tt only; on the 8-packet self-test deck at tt it made 16 % more time points and took 451 s against 265 s, so with it the self-test would run well past its 30 minutes; carried on (branch wip-comp3 at b57325e, 24 December) it reached sigma 0.31 to 0.36 mV at the four corners, but its stored offsets drift +3.5 mV at 27 C and +11.3 mV at ss 70 C over the 20 ms between resets at 1 pA and are lost at ff 70 C, and the stb, noise and leak decks find no operating point at ff_hot with it; a fourth, continuous-time with matched resistor loads and the pair grown within 97 fF on AMP (branch wip-comp5, not merged), met bench comp at the four corners with sigma 0.756 to 0.785 mV and cost the self-test nothing, but the pedestal under mismatch reached 1.178 mV at tt, 3.6 V, probably until the reset gate is refitted (not tried) (design failures); pending after four attempts |
+| R2 self-test not measured in CI | testmode and testmode_mc in CI at every corner | rows testmode, testmode_mc; three recorded attempts and two further looks at the numerics (design failures) | the clock made in the event domain (-18 % of time); default tolerances, KLU and higher gear order did not serve, so the limit is 30 minutes; the co-simulation's time-reversal errors are gone with a 30 ns output delay on the RTL, longer than the 20 ns largest step: 32 and 32 pulses, equal to the analog counts, at each of the four corners, 26 to 27 minutes a run with eight to nine runs sharing 8 cores (signoff sim testmode, four corners, 23 December); in CI (.ci/run of commit ba26de3, 80 minutes on 8 cores) testmode met with 32 pulses at each corner, and testmode_mc counted 32 or 33 in nine samples while sample 10 stopped with 'timestep too small' at 124.6 us: testmode_mc stays in signoff/pending; not at 8 minutes, and CI takes 80 minutes, not under 60; CI of commit 39633ab failed after 5555 s, and in the .ci/run of commit 8f55da8 here (one-shot's new trip, clamp) tt and ss_cold were stopped at 30 minutes (ff_hot and ss_hot 32 and 32 in 28.7 and 29.6 minutes) and mismatch sample 6 counted 25: both rows in signoff/pending; a fourth look at the numerics found no faster setting that runs through and counts right, and a fifth found the stops in the analog circuit itself (the deck without the co-simulation stops too, at the deck's tolerances) and the time points set by the truncation tolerance that still counts right, so a faster self-test needs fewer transitions and devices in the blocks (design failures) |
 | R3 noise estimate leaves out part of SUM | the reset term from a .noise run of the reset state at SUM times C_SUM from a replica core at the operating point | row noise, printing ota_e, reset_e, ktc_e and C_SUM | 1249 to 1408 e- at the four corners, C_SUM 1.63 to 1.65 pF, reset_e 1072 to 1231 e- (signoff sim noise, 23 December, extracted core, the comparator that stands) |
-| R4 pedestal a cancellation with one sigma of margin | dummies of the same devices on the complementary edge; refitted to the matched comparators and to the settled core | row pedestal_mc (10 samples, every corner, both supply ends) | pedestal 0.27 to 0.42 mV at the four corners and both supply ends with the finisher at 0.57 um and the PMOS dummy at 0.3 um (signoff sim pedestal, run ped2, 24 December); under mismatch not run on this fit before the landing's CI |
+| R4 pedestal a cancellation with one sigma of margin | dummies of the same devices on the complementary edge (a PMOS dummy for the PMOS half) | row pedestal_mc (10 samples, every corner, both supply ends) | at most 0.645 mV over 80 runs (see DR3) |
 | R5 the supply reaches SUM | a 50 mV VDD step in 10 ns while integrating at 1 nA | rows supply_step_resets, supply_step_period (bench supply, every corner) | no reset fired; periods within 0.24 to 0.38 % (signoff sim supply, four corners, 23 December, schematic core) |
 | R6 an overload counts the wrong sign | re-arm only on a comparator seen low after the reset, else after about 100 ns of blanking | rows overload_wrong, overload_recovery, overload_period (bench overload: +-20 and +-5 uA, both signs, every corner) | 0 wrong-sign pulses, 2 pulses after, period back within 0.12 to 1.26 % (signoff sim overload, four corners, 23 December, schematic core); -40 uA fired DN pulses: mended by a clamp on SUM (hokdet_clamp, a source follower from VDD with its gate on VREF) and +-40 uA segments added to the bench: 0 wrong-sign pulses, 2 after, worst period 8.12 % (tt, +40 uA) and 1.59 % (ff_hot) (signoff sim overload --corner tt,ff_hot, 23 December); ss_cold and ss_hot in the full run |
 | R7 smaller items | the one-shot's load file; references ramping with VDD; gross leakage; the power-on reset's level; device comments | oneshot_loads.inc follows the reset gate; row startup_refs; rows sum_leak_gross_*; rows por_level and por_floor_* (bench por); the reset gate's comments hold one reason each, history in design failures | the power-on reset's level detector's devices twice as wide: V_DET falling 2.39 V tt, 2.62 V ss_cold, 2.44 V ss_hot, 2.10 V ff_hot, at least 376 mV under 3.0 V, and each above a supply at which q1n still gave 17.7 to 21.9 fC at that corner (signoff sim por, four corners; q1n --at vdd, 23 December); startup 0.721 us and power 0.2217 mW at tt unchanged (signoff sim startup power); under mismatch, 10 samples at each corner, V_DET falling 2.093 to 2.654 V, sigma 13.6 mV, every sample inside its corner's bounds, the floors by 2 to 3.2 sigma (signoff sim por --samples 10, four corners, 23 December; no mismatch row yet) |
-| R8 self-test runs at their limit and fail under mismatch | one sign a run; the matched comparator; a budget by counts; fewer transitions a packet | rows testmode, testmode_mc (at pol 0 and 1), testmode_points and testmode_points_mc (at most 60 000 accepted points a run) | one sign a run built; the injector's one delay node and the lighter up-shifter cut the 8-packet deck of one sign at tt from 13 911 to 10 903 points (pol 1); about 68 000 a run at 64 packets by scaling, not met (signoff/pending) |
-| R9 a packet reaches SUM in two parts | both parts printed and stated; the margin taken at the deciding packet's first part | bench inj (rise_up_mv, fall_up_mv, rise_dn_mv, fall_dn_mv); bench testmode (pass_mv, part1_mv) | at tt +91.7 and +10.4 mV (pol 1), -112.7 and +10.5 mV (pol 0) (signoff sim inj, run inj-v4-tt); in the self-test at tt the later deciding packets pass VH by 5.2 mV and VL by 3.5 mV, the first by -5.3 and 14.0 mV, before the comparator's inward 7 mV (8-packet runs, m2-tt) |
-| R10 an overload beyond the OTA's sink goes into VREF | a sensed clamp on SUM sinks current pushed into SUM to VSS, with only a gate on SUM at rest | row overload_vref (bench overload: +-20, +-5 uA for 1 us, +-40 uA for 5 us, +-100 uA for 2 us, both signs), and overload_wrong, overload_recovery, overload_period | VREF moves 0.078 mV at tt, 0.076 mV at ss_cold, 0.092 mV at ff_hot (positive overloads) against 15.1 mV before; no wrong-sign pulse; first period within 1.49 % (signoff sim overload, runs ov1-tt, ov3-ssc-p1, ov4-ffh-p1, 24 December) |
-| R11 power-on reset released before the core settled | the release waits 1.9 us and while either comparator is high | row startup_v_amp (bench startup: 1, 2 and 10 us ramps, the latches started each way, DVDD 10 us late) | V_amp ends within 0.81 mV of VREF at tt, 0.76 mV at ss_cold, 1.13 mV at ff_hot against 8.35 mV before (signoff sim startup, runs st2-tt, st3-ssc, st4-ffh, 24 December) |
-| R12 the pedestal bench does not show the channel's own reset | a channel deck fired by the comparators | not built yet (the next part of the work); signoff/pending | not run |
-| R13 STB and POL undefined at power-up | hokdet_lsup wakes low by design; POL latched into the injector only in phase 1 | rows ls_wake (bench ls), inj_pol_move (bench inj), startup_v_amp (run with DVDD 10 us late) | Y wakes below 0.1 uV at the four corners (signoff sim ls, run ls-v4); a POL change while STB is high moves V_amp 0.04 to 0.08 mV (run inj-v4-tt); DVDD late: 0.64 mV at tt (run st2-tt) |
+| R8 self-test runs at their limit and fail under mismatch | one sign a run; a budget by counts | rows testmode, testmode_mc (at pol 0 and 1), testmode_points, testmode_points_mc (at most 60 000 points a run) | one sign a run built: at tt 32 and 32 pulses with 95 925 and 97 965 points (signoff sim testmode, run tm64, 24 December); the leaner blocks (67 614 to 70 677 points) were taken back out (design failures, third landing); signoff/pending |
+| R9 a packet reaches SUM in two parts | the margin taken at the deciding packet's first part | bench testmode (pass_mv, pass_first_mv, part1_mv) | at tt the later deciding packets pass VH by 4.7 mV (pol 1); the first by 1.6 mV (8-packet run tm8p1b, 24 December); bench inj's two parts were built and taken back out with the injector |
+| R10 an overload beyond the OTA's sink goes into VREF | a sensed clamp on SUM | bench overload with +-40 uA 5 us and +-100 uA 2 us and vref_mv (taken back out) | not mended on main (signoff/pending, review_r10); the clamp held VREF to 0.08 mV (design failures, third landing) |
+| R11 power-on reset releases before the core settles | a release that waits for the core | bench startup at 1, 2, 10 us ramps (taken back out) | not mended on main (signoff/pending, review_r11) |
+| R12 pedestal bench does not show the channel's own reset | a channel deck fired by the comparators | not built | signoff/pending, channel_pedestal |
+| R13 STB and POL undefined at power-up | lsup wakes low; POL taken in phase 1 | rows ls_wake, inj_pol_move (taken back out) | not mended on main (signoff/pending, review_r13) |
 
 The second review's cases were checked by the runs named above rather than by reading alone. Case
 SR1 held for the plan (the margin did omit the injector's tolerance; the capacitor is now drawn 2 %
