@@ -12,6 +12,9 @@ inj: self-test packets of both signs into the core, step of V_amp per packet
 * the sequencer. Four packets, signs + - + - (POL = 1 draws charge out of SUM: V_amp rises), so
 * V_amp stays between VREF and VREF + 0.1 V. Each step is V_amp 1.3 us after STB rises (0.5 us after
 * it falls: s2 open, the charge of its opening counted) less V_amp 20 ns before it rises.
+* A packet reaches SUM in two parts (review R9): rise_up_mv, rise_dn_mv are V_amp's signed change from
+* 20 ns before STB rises to 20 ns before it falls, fall_up_mv, fall_dn_mv from there to 0.5 us after
+* it falls (up: POL = 1, dn: POL = 0; the mean of the two packets of each sign). Their sum is the step.
 * q_fc: the charge that each packet moves through SUM's injector pin, from a bench current meter
 * (a 0 V source whose current a CCCS integrates on a 1 pF bench capacitor), the same sign as step_mv.
 .include $ROOT/spice/hokdet_core.spice
@@ -69,6 +72,10 @@ meas tran a3 find v(amp) at=4.18u
 meas tran b3 find v(amp) at=5.5u
 meas tran a4 find v(amp) at=5.78u
 meas tran b4 find v(amp) at=7.1u
+meas tran m1 find v(amp) at=1.78u
+meas tran m2 find v(amp) at=3.38u
+meas tran m3 find v(amp) at=4.98u
+meas tran m4 find v(amp) at=6.58u
 meas tran qa1 find v(qm) at=0.98u
 meas tran qb1 find v(qm) at=2.3u
 meas tran qa2 find v(qm) at=2.58u
@@ -92,5 +99,11 @@ else
 end
 let vamp0_mv = 1000*(a1 - 1.0)
 print step_pos_mv step_neg_mv q_pos_fc q_neg_fc vamp0_mv step_mv q_fc
+* the two parts of a packet, signed V_amp changes in mV
+let rise_up_mv = 500*((m1 - a1) + (m3 - a3))
+let fall_up_mv = 500*((b1 - m1) + (b3 - m3))
+let rise_dn_mv = 500*((m2 - a2) + (m4 - a4))
+let fall_dn_mv = 500*((b2 - m2) + (b4 - m4))
+print rise_up_mv fall_up_mv rise_dn_mv fall_dn_mv
 .endc
 .end

@@ -4,7 +4,8 @@ q1n: charge per pulse at +1 nA and -1 nA, whole channel on transistors
 * over the first three pulses after t_on (two whole periods; pulses that the power-up fires, before
 * t_on, are not counted).
 * +1 nA is conventional current into SUM: V_amp falls and fires DN; -1 nA fires UP.
-* q_fc is the sign farther from 20 fC; q_err_pct its error in % of 20 fC.
+* q_fc is the sign farther from 20 fC; q_err_pct its error in % of 20 fC. A pulse of the other sign
+* after t_on fails the run.
 .include $ROOT/spice/hokdet_channel.spice
 .include $ROOT/bench/inc/fixture.inc
 .include $ROOT/bench/inc/idle_test.inc
@@ -18,6 +19,15 @@ meas tran vdd_end find v(vdd) at=79u
 let th = vdd_end/2
 meas tran tdn1 when v(dn)=$&th rise=1 from=4u
 meas tran tdn3 when v(dn)=$&th rise=3 from=4u
+let n = length(time)
+let hw = v(up) gt th
+let ew = (hw[1,n-1] - hw[0,n-2]) gt 0.5
+let aw = time[1,n-1] gt 4u
+let n_wrong = mean(ew*aw)*(n-1)
+if n_wrong > 0.5
+  echo "Error: UP pulses (the wrong sign) after t_on in the +1 nA run: $&n_wrong"
+  quit 1
+end
 let q_dn = 1e15*1e-9*(tdn3-tdn1)/2
 print q_dn
 set q_dn_text = "$&q_dn"
@@ -28,6 +38,15 @@ meas tran vdd_end2 find v(vdd) at=79u
 let th2 = vdd_end2/2
 meas tran tup1 when v(up)=$&th2 rise=1 from=4u
 meas tran tup3 when v(up)=$&th2 rise=3 from=4u
+let n = length(time)
+let hw = v(dn) gt th2
+let ew = (hw[1,n-1] - hw[0,n-2]) gt 0.5
+let aw = time[1,n-1] gt 4u
+let n_wrong = mean(ew*aw)*(n-1)
+if n_wrong > 0.5
+  echo "Error: DN pulses (the wrong sign) after t_on in the -1 nA run: $&n_wrong"
+  quit 1
+end
 let q_up = 1e15*1e-9*(tup3-tup1)/2
 print q_up
 let q_dn_kept = $q_dn_text

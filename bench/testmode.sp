@@ -14,9 +14,10 @@ testmode: the self-test, N packets of one sign through the injector, sequencer c
 * fails otherwise.
 * A packet reaches SUM in two parts, most as STB rises and the rest as it falls. For each packet
 * that fires no reset, part1 is V_amp 400 ns after STB's rise less V_amp just before it. For each
-* deciding packet (one whose STB-high window holds a reset), V_amp after its first part is taken as
-* V_amp just before its STB rise plus the part1 of the packet before it; beyond is how far that lies
-* past the threshold (VH for UP, VL for DN). pass_mv is the least beyond over the deciding packets
+* deciding packet (one whose period, up to the next STB rise, holds a reset), V_amp after its first
+* part is taken as V_amp just before its STB rise plus the part1 of the packet before it; beyond is
+* how far that lies past the threshold (VH for UP, VL for DN), negative where the reset comes only
+* after STB falls (the second part decides; counted as n_late). pass_mv is the least beyond over the deciding packets
 * that follow a reset, with the previous cycle's second part already on C2 (the architecture's
 * margin); pass_first_mv is the first deciding packet's, which follows the start-up with no second
 * part on C2. The comparator trips delta (7 mV) inside the threshold, so the margin over the trip is
@@ -101,6 +102,7 @@ let part1_n = 0
 let pass_mv = 1e3
 let pass_first_mv = 1e3
 let n_dec = 0
+let n_late = 0
 let k = 1
 while k <= npkc
   let tk = -1
@@ -112,10 +114,15 @@ while k <= npkc
   let t_a = tk - 1n
   let t_b = tk + 400n
   let t_c = tk + 790n
+  let t_d = tk + 1590n
   meas tran va find v(xch.amp) at=$&t_a
   meas tran vb find v(xch.amp) at=$&t_b
   meas tran rmax max v(xch.rst) from=$&tk to=$&t_c
-  if rmax > 1.5
+  meas tran rmax2 max v(xch.rst) from=$&tk to=$&t_d
+  if (rmax < 1.5) & (rmax2 > 1.5)
+    let n_late = n_late + 1
+  end
+  if rmax2 > 1.5
     if part1_n > 0
       if polc = 1
         meas tran vthr find v(vh) at=$&tk
@@ -143,7 +150,7 @@ if n_dec < 2
   echo "Error: fewer than two deciding packets were found ($&n_dec)"
 end
 let part1_mv = part1_sum/part1_n
-echo "packets: $&part1_n fired no reset (mean first part $&part1_mv mV), $&n_dec deciding"
+echo "packets: $&part1_n fired no reset (mean first part $&part1_mv mV), $&n_dec deciding, $&n_late of them after STB fell (second part)"
 let pulses = count
 print pulses points pass_mv pass_first_mv part1_mv t_release_us
 .endc

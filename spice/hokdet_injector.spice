@@ -12,7 +12,12 @@
 * Charge per packet = C_inj (VREF - VSS) + C_top (d2 - d1), where d1, d2 are top's offsets left by s1
 * opening and by s2 opening. s1 and s2 are the same device, driven by the same gate drivers with
 * equal loads, and each opens against a low impedance (VREF's 10 nF, SUM's 1 pF detector), so
-* d1 = d2 to first order and their charge cancels; what is left is the same for both signs.
+* d1 = d2 to first order over a whole packet; what is left is the same for both signs.
+* The packet reaches SUM in two parts (review R9): most as STB rises, and 7 to 15 mV of V_amp as it
+* falls (s2's opening, the same direction for both signs): +91.3 then +10.6 mV (POL = 1) and -112.9
+* then +10.8 mV (POL = 0) at tt; +86.8 then +15.3 mV and -117.7 then +15.4 mV at ff_hot (bench inj,
+* rise_*_mv and fall_*_mv, four corners, 24 December). The comparator's window takes the parts
+* (the comparator's design note, section "The self-test").
 * Each switch gate falls through a starved driver (about 1.5 V/ns), slow beside the switch's own
 * R_on C time, so most of the channel charge leaves through the low-impedance side and what
 * reaches top (d1, d2: about 30 mV) depends little on the two drivers' and switches' mismatch.
@@ -40,7 +45,7 @@ xcbot bot VSS cparasitic c=1f
 
 * ---- switches: NMOS, gate 0/VDD on nodes at VREF (1 V): V_GS = 2.3 V, V_ov about 1.3 V with body
 * effect; W 0.3 um, L 0.5 um: R_on about 10 kOhm, so top settles in ps against C_inj; channel charge
-* about W L C_ox V_ov = 1 fC, cancelled between s1 and s2 as above. L 0.5 um (not the 0.45 um
+* about W L C_ox V_ov = 1 fC, cancelled between s1 and s2 over a packet as above. L 0.5 um (not the 0.45 um
 * minimum) for less subthreshold leakage (tables: gmid_sg13_hv_nmos, L 0.5 um, 27 C, V_GS 0:
 * 1.4e-14 A/um at 1.5 V V_DS; s2 sees only the OTA's offset, about 1 mV, so under 1 fA).
 * s2: drain on SUM, the least diffusion the kit draws (W 0.3 um x z1 0.34 um).

@@ -643,3 +643,35 @@ names the signoff command that made it.
 Figures of the 8-packet self-test with v4 (4 and 4 pulses, equal to the analog count, every run):
 tt 19,156, ss_cold 19,277, ss_hot 18,735, ff_hot 19,185 points (runs tm8-v4, tm8-v4-ss_cold,
 tm8-v4-ss_hot, tm8-v4-ffhot); before this branch 26,019 at tt (run tm8-base).
+
+## The third landing's blocks looked at again (24 December, evening)
+Run folders under /work/runs on the machine of 24 December (not kept).
+
+- The stop of startup at tt (run 3, the references ramped with the supply) in the .ci/run of commit
+  5aac895 was reproduced alone from that run's netlist: 'timestep too small' at node vref at
+  48.1467 us, the same time, in 5 min 51 s on one core (/work/runs/dbg/st-tt). Each of the five
+  new blocks swapped back in turn for main's (clamp, injector, one-shot, comparator, up-shifter),
+  the other four kept, ran through: V_amp 91, 140, 9.4, 33 and 140 mV from VREF at 150 us, inside
+  the run's 0.2 V. No block carries the stop; any change of trajectory moves it. Not mended.
+- q1n's missing third UP pulse at ss_cold (same CI run) is a latch set by the solver: in the -1 nA
+  run the DN latch's node PD went from 0 to 2.68 V in one accepted step of 1.12 ns (69.82299 to
+  69.82411 us), with CUP, CDN and the set node SETD low throughout and V_amp at 1.1937 V, before
+  UP's trip; a DN pulse and a reset followed (/work/runs/dbg/q1n-ssc/tm20n). No input of the latch
+  moved: the implicit step landed in the latch's other state. The same run with a 5 ns maximum
+  step gave UP at 26.149, 48.003 and 69.854 us and no DN (22 248 points against 10 279). Fix in
+  the deck: q1n now counts pulses of the wrong sign after t_on and fails with that error, not with
+  a missing measure. The circuit is not mended: the one-shot's NOR latches are those of main.
+- A deck that ran a stopped transient again once, with a 7 ns maximum step, was tried on q1n,
+  startup, supply, overload and power (/work/runs/rm). supply at tt stopped at 64.68 us as in CI
+  and the second transient ran through (pulses at 24.72, 44.69, 64.71 and 84.63 us, period error
+  0.27 %), but signoff counts a run whose log holds 'Timestep too small' as not run, as its rules
+  say a crash is. Not taken: the decks keep one transient a case.
+- The self-test's 'fewer than two deciding packets' at ff_hot pol 1 and tt pol 1 sample 2 (same CI
+  run): the leaner injector's first part was 87.2 and 91.1 mV, so V_amp reached 1.1019 V + 87 mV,
+  under the trip, and every pair's reset came after STB fell; the count was right (32). Cause: the
+  deck took only a reset inside STB's high window as deciding. Fix: a deciding packet is one whose
+  period holds the reset, pass_mv goes negative where the second part decides, and n_late counts
+  those packets. The leaner injector's first part at pol 1 is a few mV short of deciding on its own
+  at ff_hot; the comparator's design note takes both parts.
+- Why the stops came more often with these blocks stays open; with main's blocks the .ci/run of
+  commit 0d74d47 passed (116 minutes). The blocks stay out of main's tree.
