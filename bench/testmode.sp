@@ -17,9 +17,9 @@ testmode: the self-test, N packets of one sign through the injector, sequencer c
 * deciding packet (one whose period, up to the next STB rise, holds a reset), V_amp after its first
 * part is taken as V_amp just before its STB rise plus the part1 of the packet before it; beyond is
 * how far that lies past the threshold (VH for UP, VL for DN), negative where the reset comes only
-* after STB falls (the second part decides; counted as n_late). pass_mv is the least beyond over the deciding packets
-* that follow a reset, with the previous cycle's second part already on C2 (the architecture's
-* margin); pass_first_mv is the first deciding packet's, which follows the start-up with no second
+* after STB falls (the second part decides; counted as n_late). pass_mv is the least beyond over
+* the deciding packets that follow a reset, with the previous cycle's second part already on C2
+* (the architecture's margin); pass_first_mv is the first deciding packet's, which follows the start-up with no second
 * part on C2. The comparator trips delta (7 mV) inside the threshold, so the margin over the trip is
 * pass_mv + delta.
 .include $ROOT/spice/hokdet_channel.spice

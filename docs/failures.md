@@ -660,7 +660,9 @@ Run folders under /work/runs on the machine of 24 December (not kept).
   moved: the implicit step landed in the latch's other state. The same run with a 5 ns maximum
   step gave UP at 26.149, 48.003 and 69.854 us and no DN (22 248 points against 10 279). Fix in
   the deck: q1n now counts pulses of the wrong sign after t_on and fails with that error, not with
-  a missing measure. The circuit is not mended: the one-shot's NOR latches are those of main.
+  a missing measure; on this trajectory (the same netlist, -1 nA, 20 ns maximum step) its count
+  gave 1 DN pulse and the error (ngspice on /work/runs/dbg/q1n-ssc/tm20n/ka.sp). The circuit is not
+  mended: the one-shot's NOR latches are those of main.
 - A deck that ran a stopped transient again once, with a 7 ns maximum step, was tried on q1n,
   startup, supply, overload and power (/work/runs/rm). supply at tt stopped at 64.68 us as in CI
   and the second transient ran through (pulses at 24.72, 44.69, 64.71 and 84.63 us, period error
@@ -673,5 +675,6 @@ Run folders under /work/runs on the machine of 24 December (not kept).
   period holds the reset, pass_mv goes negative where the second part decides, and n_late counts
   those packets. The leaner injector's first part at pol 1 is a few mV short of deciding on its own
   at ff_hot; the comparator's design note takes both parts.
-- Why the stops came more often with these blocks stays open; with main's blocks the .ci/run of
-  commit 0d74d47 passed (116 minutes). The blocks stay out of main's tree.
+- Why the stops came more often with these blocks stays open; with main's blocks the previous
+  landing's CI passed (6979 s) and the .ci/run of commit 57cef7e passed in 120 minutes with no stop
+  in any run. The blocks stay out of main's tree.
