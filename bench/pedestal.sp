@@ -49,7 +49,8 @@ xcu up 0 cparasitic c=5f
 xcd dn 0 cparasitic c=5f
 .save v(amp) v(sum) v(vref) v(rst) v(rstf) v(vdd)
 .control
-tran 0.5n 8u uic
+* 7.4 us: the later reset's last measure (300 ns after RSTF falls) lies at about 7.12 us at the latest (ss_hot)
+tran 0.5n 7.4u uic
 meas tran vdd_end find v(vdd) at=4.9u
 let v99 = 0.99*vdd_end
 let vhalf = 0.5*vdd_end

@@ -678,3 +678,47 @@ Run folders under /work/runs on the machine of 24 December (not kept).
 - Why the stops came more often with these blocks stays open; with main's blocks the previous
   landing's CI passed (6979 s) and the .ci/run of commit 57cef7e passed in 120 minutes with no stop
   in any run. The blocks stay out of main's tree.
+
+## The CI's time and the solver (25 December)
+Run folders under /work/runs/s16 on the machine of 25 December (not kept).
+
+- The .ci/run of commit 57cef7e took 7202 s from its start to its last line (the channel's spec
+  check 7153 s); the project's CI stopped the same commit at its 7200 s limit. Its runs came to 902
+  core-minutes: testmode 28 runs, 453 plus the two ss_cold runs held to their 20 minutes; pedestal
+  130 (88 runs); q1n 110; overload 60; i50 34; startup 29; inj 23. signoff starts runs in the order
+  of the rows, the locked rows first, so the overload's four 15-minute runs started at 104 minutes.
+- Fix: the project's rows are listed longest first (overload, the charge per pulse under mismatch
+  at the corners, the supply steps, pedestal, inj). A schedule of the measured run times on 8 cores
+  gives 113 minutes for this order against 119 for the old one (the same model gave 119.2 for the
+  old order, which took 119.2). pedestal's transient ends at 7.4 us, not 8 (its last measure lies
+  at about 7.12 us at the latest); at tt the figures are unchanged, 0.136 and 0.095 mV. That is
+  still about twice the issue's 60 minutes: the self-test is half of the CI's time.
+- Tried against the cost and not taken (testmode, 8 packets, tt, pol 1: 14 193 points, 4 pulses):
+  - chgtol 1e-15 for every deck: 8 748 points and the count right, but with it 'timestep too small'
+    at tt in q1n, startup, overload, supply and both testmode runs (every bench at tt).
+  - The same with 10 mOhm in series with each reference's 10 nF: q1n and startup ran through;
+    overload, supply and testmode still stopped. The overload's stop (4.922 us) comes as RST falls
+    under +20 uA with SUM at 1.84 V: the reset gate's PMOS diffusions on SUM are 0.84 V forward
+    into their n-well at VREF, the path of review R10.
+  - reltol 2e-4: stop at vref (13.5 us). method=trap: stop at sum (3.4 us). KLU: the same points
+    and time. itl4 from 5 to 40: the same 42 949 iterations (a 4-packet run has no Newton failures:
+    all of its 3 678 rejected points, 29 % of those tried, fail the truncation test). maxord 3 or 4:
+    no change. A largest step of 50 ns (co-simulation delay 60 ns): 13 976 points; 100 ns stopped.
+  - perf on a 2-packet run: 70 % of the time is the PSP103 model's evaluation; a point costs 4.75
+    Newton iterations.
+  - pedestal fired at 2.5 and 4 us, not 5 and 6.5 us: 4.0 and 50.9 mV at ss_hot, the channel not
+    yet settled. 
+- The count at twice the deck's truncation tolerance (issue item 5; xtrtol 40, 8 packets, tt, pol
+  1): 5 pulses, one too many. The event: at 13.4806 us, in one accepted step of 2.5 ns (13 478.08 to
+  13 480.58 ns), while BN crossed BNB's threshold at the end of the blanking, both latches (PU and
+  PD), Q and the RSTF chain (OPN low, LUB high) went to their other states with CUP, CDN, SETU and
+  SETD low throughout; a reset and a pulse of each sign followed. The implicit step landed in
+  another solution of the one-shot's latch loops, as in q1n at ss_cold (third landing, above).
+- Candidate kept aside, not on main: a hold capacitor, cap_cmim 1.5 x 1.5 um (about 3.6 fF), from
+  each of PU, PD, PUB, PDB, SETU, SETD, Q and QB to VSS in hokdet_oneshot. At xtrtol 40 the same
+  run then gave 4 pulses, equal to the analog count, in 11 634 points (18 % under the deck's 14 193
+  at xtrtol 20); with the first four alone it still gave 5. These two runs co-simulated the 64-packet
+  sequencer (the run folder's link to build/rtl, rebuilt meanwhile), so done was not set at the read
+  of 8 packets' time; the counts compared are the window's. Not merged: it changes every channel
+  run, and one bench at tt cannot show that no stop comes back at the other corners; next, run
+  every channel bench with it and make the deck's tolerance twice its own in the check of item 5.
