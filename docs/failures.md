@@ -707,7 +707,7 @@ Run folders under /work/runs/s16 on the machine of 25 December (not kept).
   - perf on a 2-packet run: 70 % of the time is the PSP103 model's evaluation; a point costs 4.75
     Newton iterations.
   - pedestal fired at 2.5 and 4 us, not 5 and 6.5 us: 4.0 and 50.9 mV at ss_hot, the channel not
-    yet settled. 
+    yet settled.
 - The count at twice the deck's truncation tolerance (issue item 5; xtrtol 40, 8 packets, tt, pol
   1): 5 pulses, one too many. The event: at 13.4806 us, in one accepted step of 2.5 ns (13 478.08 to
   13 480.58 ns), while BN crossed BNB's threshold at the end of the blanking, both latches (PU and
