@@ -722,3 +722,10 @@ Run folders under /work/runs/s16 on the machine of 25 December (not kept).
   of 8 packets' time; the counts compared are the window's. Not merged: it changes every channel
   run, and one bench at tt cannot show that no stop comes back at the other corners; next, run
   every channel bench with it and make the deck's tolerance twice its own in the check of item 5.
+- The .ci/run of commit 29afe5c (fresh clone, 8 cores, nothing else running): green in 6899 s
+  against 7202 s, SIGNOFF OPEN with 45 of 59 rows met, every failed item pending, no 'timestep too
+  small' in any run. The locked rows' runs held all 8 cores to about 74 minutes and the project's
+  rows took the rest. Five self-test runs reached the bench's 20 minutes: both at ss_cold, and the
+  pol 1 runs at tt, ss_hot and ff_hot, which had finished in 18.3 to 19.6 minutes in the run of
+  57cef7e (about 98 000 points at pol 1 against 93 000 to 96 000 at pol 0). The CI's time is
+  still within 5 % of its limit; the self-test's points are what must come down.
