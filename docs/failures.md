@@ -715,13 +715,17 @@ Run folders under /work/runs/s16 on the machine of 25 December (not kept).
   SETD low throughout; a reset and a pulse of each sign followed. The implicit step landed in
   another solution of the one-shot's latch loops, as in q1n at ss_cold (third landing, above).
 - Candidate kept aside, not on main: a hold capacitor, cap_cmim 1.5 x 1.5 um (about 3.6 fF), from
-  each of PU, PD, PUB, PDB, SETU, SETD, Q and QB to VSS in hokdet_oneshot. At xtrtol 40 the same
-  run then gave 4 pulses, equal to the analog count, in 11 634 points (18 % under the deck's 14 193
-  at xtrtol 20); with the first four alone it still gave 5. These two runs co-simulated the 64-packet
-  sequencer (the run folder's link to build/rtl, rebuilt meanwhile), so done was not set at the read
-  of 8 packets' time; the counts compared are the window's. Not merged: it changes every channel
-  run, and one bench at tt cannot show that no stop comes back at the other corners; next, run
-  every channel bench with it and make the deck's tolerance twice its own in the check of item 5.
+  each of PU, PD, PUB, PDB, SETU, SETD, Q and QB to VSS in hokdet_oneshot. Rerun with the 8-packet
+  sequencer (tt, pol 1, 8 packets; ngspice on the folders y_k40, y_c40 and y_c20): main's one-shot at
+  xtrtol 40 counted 5 with done set, 10 430 points; the candidate at xtrtol 40 counted 4, equal to the
+  analog count, done set, 11 008 points, pass_mv 4.72 mV; the candidate at the deck's xtrtol 20
+  counted 4 in 14 201 points (main's 14 193, pass_mv 4.71 mV). With the first four capacitors alone
+  the count at xtrtol 40 was still 5 (a run that co-simulated the 64-packet sequencer, the run
+  folder's link to build/rtl having been rebuilt; the count compared is the window's). The
+  capacitors cost no points at the same tolerance; the saving, 22 % in this run, comes only with the
+  tolerance doubled. Not merged: it changes every channel run, and one bench at tt cannot show that no
+  stop comes back at the other corners; next, run every channel bench with it, and check the count
+  at twice whatever tolerance the deck then keeps (item 5).
 - The .ci/run of commit 29afe5c (fresh clone, 8 cores, nothing else running): green in 6899 s
   against 7202 s, SIGNOFF OPEN with 45 of 59 rows met, every failed item pending, no 'timestep too
   small' in any run. The locked rows' runs held all 8 cores to about 74 minutes and the project's
