@@ -709,7 +709,9 @@ Run folders under /work/runs/s16 on the machine of 25 December (not kept).
   - pedestal fired at 2.5 and 4 us, not 5 and 6.5 us: 4.0 and 50.9 mV at ss_hot, the channel not
     yet settled.
 - The count at twice the deck's truncation tolerance (issue item 5; xtrtol 40, 8 packets, tt, pol
-  1): 5 pulses, one too many. The event: at 13.4806 us, in one accepted step of 2.5 ns (13 478.08 to
+  1): 5 pulses, one too many, done set. The event, in the same deck rerun with every node saved
+  (it co-simulated the 64-packet sequencer, the folder's link to build/rtl having been rebuilt; the
+  same 5 pulses in the window): at 13.4806 us, in one accepted step of 2.5 ns (13 478.08 to
   13 480.58 ns), while BN crossed BNB's threshold at the end of the blanking, both latches (PU and
   PD), Q and the RSTF chain (OPN low, LUB high) went to their other states with CUP, CDN, SETU and
   SETD low throughout; a reset and a pulse of each sign followed. The implicit step landed in
