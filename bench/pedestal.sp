@@ -49,7 +49,8 @@ xcu up 0 cparasitic c=5f
 xcd dn 0 cparasitic c=5f
 .save v(amp) v(sum) v(vref) v(rst) v(rstf) v(vdd)
 .control
-* 7.4 us: the later reset's last measure (300 ns after RSTF falls) lies at about 7.12 us at the latest (ss_hot)
+* 7.4 us: the later reset's last measure (300 ns after RSTF falls) came at 7.14 us at the latest over
+* the 88 runs of the clean .ci/run of commit 29afe5c
 tran 0.5n 7.4u uic
 meas tran vdd_end find v(vdd) at=4.9u
 let v99 = 0.99*vdd_end

@@ -690,8 +690,9 @@ Run folders under /work/runs/s16 on the machine of 25 December (not kept).
 - Fix: the project's rows are listed longest first (overload, the charge per pulse under mismatch
   at the corners, the supply steps, pedestal, inj). A schedule of the measured run times on 8 cores
   gives 113 minutes for this order against 119 for the old one (the same model gave 119.2 for the
-  old order, which took 119.2). pedestal's transient ends at 7.4 us, not 8 (its last measure lies
-  at about 7.12 us at the latest); at tt the figures are unchanged, 0.136 and 0.095 mV. That is
+  old order, which took 119.2). pedestal's transient ends at 7.4 us, not 8 (its last measure came
+  at 7.14 us at the latest over the 88 runs of the .ci/run of 29afe5c); at tt the figures are
+  unchanged, 0.136 and 0.095 mV. That is
   still about twice the issue's 60 minutes: the self-test is half of the CI's time.
 - Tried against the cost and not taken (testmode, 8 packets, tt, pol 1: 14 193 points, 4 pulses):
   - chgtol 1e-15 for every deck: 8 748 points and the count right, but with it 'timestep too small'
@@ -733,5 +734,5 @@ Run folders under /work/runs/s16 on the machine of 25 December (not kept).
   small' in any run. The locked rows' runs held all 8 cores to about 74 minutes and the project's
   rows took the rest. Five self-test runs reached the bench's 20 minutes: both at ss_cold, and the
   pol 1 runs at tt, ss_hot and ff_hot, which had finished in 18.3 to 19.6 minutes in the run of
-  57cef7e (about 98 000 points at pol 1 against 93 000 to 96 000 at pol 0). The CI's time is
+  57cef7e (94 660 to 97 955 points at pol 1 there; 93 168 to 96 015 at pol 0 here). The CI's time is
   still within 5 % of its limit; the self-test's points are what must come down.
