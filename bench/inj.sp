@@ -10,13 +10,15 @@ inj: self-test packets of both signs into the core, step of V_amp per packet
 * opening is settled before the first packet's reference point.
 * STB and POL come from bench 1.2 V sources (1 ns edges, 50 Ohm) through hokdet_lsup each, as from
 * the sequencer. Four packets, signs + - + - (POL = 1 draws charge out of SUM: V_amp rises), so
-* V_amp stays between VREF and VREF + 0.1 V. Each step is V_amp 1.3 us after STB rises (0.5 us after
+* V_amp stays between VREF and VREF + 0.1 V, then a fifth (-). Each step is V_amp 1.3 us after STB rises (0.5 us after
 * it falls: s2 open, the charge of its opening counted) less V_amp 20 ns before it rises.
+* q_fc: the charge that each packet moves through SUM's injector pin, from a bench current meter
+* (a 0 V source whose current a CCCS integrates on a 1 pF bench capacitor), the same sign as step_mv.
 * A packet reaches SUM in two parts (review R9): rise_up_mv, rise_dn_mv are V_amp's signed change from
 * 20 ns before STB rises to 20 ns before it falls, fall_up_mv, fall_dn_mv from there to 0.5 us after
 * it falls (up: POL = 1, dn: POL = 0; the mean of the two packets of each sign). Their sum is the step.
-* q_fc: the charge that each packet moves through SUM's injector pin, from a bench current meter
-* (a 0 V source whose current a CCCS integrates on a 1 pF bench capacitor), the same sign as step_mv.
+* A fifth packet (POL = 0) has POL raised while STB is high (review R13): pol_move_mv is the magnitude
+* of V_amp's change over the 0.3 us around that edge, and step5_mv the fifth packet's step, which keeps the latched sign.
 .include $ROOT/spice/hokdet_core.spice
 .include $ROOT/spice/hokdet_injector.spice
 .include $ROOT/spice/hokdet_lsup.spice
@@ -57,13 +59,15 @@ xinj vdd 0 vref sum_inj stb pol hokdet_injector
 vstb stb_s 0 pulse(0 {dvdd} 1u 1n 1n 0.8u 1.6u)
 rstb stb_s stb_lv 50
 xlss stb_lv stb vdd dvdd 0 hokdet_lsup
-* POL: 1 for packets 1 and 3, 0 for 2 and 4, changed 0.4 us before each STB rise
-vpol pol_s 0 pwl(0 {dvdd} 2.2u {dvdd} 2.201u 0 3.8u 0 3.801u {dvdd} 5.4u {dvdd} 5.401u 0)
+* POL: 1 for packets 1 and 3, 0 for 2 and 4, changed 0.4 us before each STB rise; raised 0.4 us into
+* packet 5 (POL = 0), while STB is high
+vpol pol_s 0 pwl(0 {dvdd} 2.2u {dvdd} 2.201u 0 3.8u 0 3.801u {dvdd} 5.4u {dvdd} 5.401u 0 7.8u 0
++ 7.801u {dvdd})
 rpol pol_s pol_lv 50
 xlsp pol_lv pol vdd dvdd 0 hokdet_lsup
 .control
 save v(amp) v(qm) v(stb) v(pol)
-tran 1n 7.2u
+tran 1n 8.8u
 meas tran a1 find v(amp) at=0.98u
 meas tran b1 find v(amp) at=2.3u
 meas tran a2 find v(amp) at=2.58u
@@ -76,6 +80,10 @@ meas tran m1 find v(amp) at=1.78u
 meas tran m2 find v(amp) at=3.38u
 meas tran m3 find v(amp) at=4.98u
 meas tran m4 find v(amp) at=6.58u
+meas tran a5 find v(amp) at=7.38u
+meas tran p5a find v(amp) at=7.65u
+meas tran p5b find v(amp) at=7.95u
+meas tran b5 find v(amp) at=8.7u
 meas tran qa1 find v(qm) at=0.98u
 meas tran qb1 find v(qm) at=2.3u
 meas tran qa2 find v(qm) at=2.58u
@@ -105,5 +113,9 @@ let fall_up_mv = 500*((b1 - m1) + (b3 - m3))
 let rise_dn_mv = 500*((m2 - a2) + (m4 - a4))
 let fall_dn_mv = 500*((b2 - m2) + (b4 - m4))
 print rise_up_mv fall_up_mv rise_dn_mv fall_dn_mv
+* POL changed while STB is high: V_amp's change across that edge, and the fifth packet's signed step
+let pol_move_mv = 1000*abs(p5b - p5a)
+let step5_mv = 1000*(b5 - a5)
+print pol_move_mv step5_mv
 .endc
 .end

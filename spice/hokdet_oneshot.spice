@@ -199,4 +199,18 @@ xd1n DNB PD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xd1p DNB PD VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 xd2n DN DNB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xd2p DN DNB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+* ================= hold capacitors on the latches =================
+* A latch node with only a few fF of gates was carried to its other state in one implicit step at
+* the blanking's end (design failures, 25 December): each latch and set node keeps its own 3.6 fF
+* beside its gates. With them the 8-packet self-test at twice the deck's truncation tolerance (tt,
+* pol 1) counts 4, right, against 5 without. At tt: T_r 229.5 ns, RSTF's lag 20.5 ns, pedestal
+* 0.136 mV (benches tr and pedestal, run s17/z2/trped).
+xhpu PU VSS cap_cmim w=1.5u l=1.5u                    $ 3.6 fF (1.5 fF/um2 + edge), as xcdl
+xhpd PD VSS cap_cmim w=1.5u l=1.5u                    $ as xhpu
+xhpub PUB VSS cap_cmim w=1.5u l=1.5u                  $ as xhpu
+xhpdb PDB VSS cap_cmim w=1.5u l=1.5u                  $ as xhpu
+xhsu SETU VSS cap_cmim w=1.5u l=1.5u                  $ as xhpu
+xhsd SETD VSS cap_cmim w=1.5u l=1.5u                  $ as xhpu
+xhq Q VSS cap_cmim w=1.5u l=1.5u                      $ as xhpu
+xhqb QB VSS cap_cmim w=1.5u l=1.5u                    $ as xhpu
 .ends hokdet_oneshot

@@ -158,8 +158,9 @@ signoff/pending, the project's one list of what is not met or not built yet, whi
   step, so that no output lands inside a step already taken.
 - Some self-test runs still stop with 'timestep too small': a NaN from a log() inside the PSP model at
   a Newton iterate far from the solution, which ngspice's transient does not recover from (design
-  failures). The rows testmode, testmode_mc and the points rows stand in signoff/pending with what
-  the runs show.
+  failures). The node that ngspice names in its message (vref, sum or stb_lv in these runs) is the
+  one it reports as not converged; the message does not name the device whose log() failed. The
+  rows testmode, testmode_mc and the points rows stand in signoff/pending with what the runs show.
 
 ## Layout of the repository
 

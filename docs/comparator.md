@@ -35,25 +35,26 @@ packets must fire the comparator and one must never fire. Allowances against eac
 - One packet never fires: 103.5 + 1.0 + 1.35 + 0.5 <= 200 - delta - 0.5, so delta <= 93.65 mV.
 
 A packet reaches SUM in two parts (review R9): p1 as STB rises and p2 as it falls, p2 always in
-the direction of V_amp rising (s2's opening). Bench inj (four corners, 24 December), in mV:
+the direction of V_amp rising (s2's opening). Bench inj with the injector that latches POL in
+phase 1 (signoff sim inj, four corners, 25 December, run s17/z2/inj), in mV:
 
 | corner | POL = 1: p1, p2 | POL = 0: p1, p2 |
 |---|---|---|
-| tt | +91.3, +10.6 | -112.9, +10.8 |
-| ss_cold | +94.7, +7.1 | -109.3, +7.3 |
-| ss_hot | +94.6, +7.2 | -109.3, +7.4 |
-| ff_hot | +86.8, +15.3 | -117.7, +15.4 |
+| tt | +91.7, +10.4 | -112.7, +10.5 |
+| ss_cold | +95.0, +7.0 | -109.1, +7.2 |
+| ss_hot | +94.9, +7.1 | -109.2, +7.2 |
+| ff_hot | +87.3, +15.0 | -117.4, +15.0 |
 
 Two packets still move V_amp by 2 (p1 + p2) in all, so the count's bounds above stand. Which part
 decides depends on where the last reset fell:
 - POL = 0: the deciding packet's first part reaches 2 |p1| - 2 p2 (with the previous cycle's
-  second part on C2) or 2 |p1| - p2 (without), at least 203.8 mV (ss_cold): it always decides
-  on its first part, at least 10.8 mV past the nominal trip (200 - 7 mV).
+  second part on C2) or 2 |p1| - p2 (without), at least 203.9 mV (ss_cold): it always decides
+  on its first part, at least 10.9 mV past the nominal trip (200 - 7 mV).
 - POL = 1: with the previous cycle's second part on C2 the first part reaches 2 (p1 + p2), at
-  least 203.6 mV; without it, 2 p1 + p2, which is 193.2 mV at tt, 196.5 at ss_cold and 188.9 at
-  ff_hot, at or under the nominal trip of 193 mV. There the reset comes as STB falls (the second
-  part decides), the next cycle starts with no second part on C2, and the channel stays in that
-  mode: the count is the same, one pulse a pair. Bench testmode prints pass_mv (the least
+  least 204.1 mV; without it, 2 p1 + p2, which is 193.9 mV at tt, 197.1 at ss_cold and 189.6 at
+  ff_hot, within a few mV of the nominal trip of 193 mV, so the first part alone may not decide.
+  There the reset comes as STB falls (the second part decides), the next cycle starts with no
+  second part on C2, and the channel stays in that mode: the count is the same, one pulse a pair. Bench testmode prints pass_mv (the least
   distance past the threshold after a deciding packet's first part, negative where the second part
   decides) and n_late (the deciding packets whose reset came after STB fell).
 

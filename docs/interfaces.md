@@ -38,6 +38,8 @@ Each consumer holds its IB pin with a diode-connected sg13_hv_pmos to VDD and mi
   longer rising.
 - hokdet_injector: STB, POL in (0/VDD, from hokdet_lsup). One packet each rising edge of STB:
   about 10 fC into SUM; POL = 1 draws charge out of SUM (V_amp rises, fires UP), POL = 0 puts it in.
+  POL is latched while STB is low (phase 1): a change of POL while STB is high moves nothing until
+  the next packet (row inj_pol_move, review R13).
 - hokdet_lsup: A (0/DVDD) to Y (0/VDD), non-inverting. hokdet_lsdn: A (0/VDD) to Y (0/DVDD).
 
 ## Sign
