@@ -736,3 +736,47 @@ Run folders under /work/runs/s16 on the machine of 25 December (not kept).
   pol 1 runs at tt, ss_hot and ff_hot, which had finished in 18.3 to 19.6 minutes in the run of
   57cef7e (94 660 to 97 955 points at pol 1 there; 93 168 to 96 015 at pol 0 here). The CI's time is
   still within 5 % of its limit; the self-test's points are what must come down.
+
+## The self-test at its time limit, and the leaner injector again (25 December, second look)
+Run folders under /work/runs/s17 on the machine of 25 December (not kept).
+
+- The project's CI ran commit 41ff73f in 6572 s and failed on the pending list alone: every
+  self-test run of row testmode finished inside its 20 minutes and counted 32, so the row stood met
+  under its pending row (signoff: remove the row). On this machine the same blocks had left five of
+  those eight runs at their 20 minutes (.ci/run of 29afe5c). Cause: runs of 93 000 to 98 000 points
+  that take 18 to 20 minutes on 8 busy cores; whether they finish depends on the machine. Fix: fewer
+  points a run (below), so that the runs end well inside the limit on any of these machines.
+- The one-shot with hold capacitors (the candidate of the section above) at twice and four times
+  the deck's truncation tolerance, 8 packets at tt (ngspice on copies of the y_c40 run, the
+  8-packet sequencer): xtrtol 80, pol 1 stopped with 'timestep too small' at node vref at 16.46 us
+  (c80p1); xtrtol 80, pol 0 counted 5 with 5 analog pulses, one more than at the deck's xtrtol 20
+  (4 and 4, 13 792 points; c80p0, c20p0); xtrtol 40, pol 0 stopped at 13.27 us, cause unrecorded,
+  as the one-shot's ramp tripped (TD rising from 0.95 to 1.45 V and TB falling in the last steps;
+  c40p0, dbg40). So twice the tolerance is not yet safe with them: pol 1 counts right, pol 0 stops.
+  They are kept: they mend the latch flip of the pol 1 run and cost no points at the deck's
+  tolerance; item 5 of the issue stays open for pol 0.
+- The leaner injector (one delay node, POL latched in phase 1, 30 devices against 52) and the
+  up-shifter that wakes low, both from the third landing, with the hold capacitors, 64 packets
+  (signoff sim testmode, four corners, both signs, -j 8, run tm64): seven runs counted 32, equal
+  to the analog count, done and pass set, in 68 864 to 71 430 points and 10.2 to 10.6 minutes
+  each with 8 runs side by side; ff_hot pol 0 stopped with 'timestep too small' at node stb_lv at
+  56.15 us, on an STB rise: the last accepted step reached the rise's breakpoint after 20 ns steps
+  through a quiet stretch (dbgff). The same without the hold capacitors stopped at 35.35 us on the
+  same node, also on an STB rise (V1). With main's up-shifter, with and without the hold
+  capacitors, ff_hot ran through at both signs and ss_hot at pol 0: 32 pulses each, 69 704 to
+  71 700 points (V2, V3). Cause, inferred from these four runs: the up-shifter that wakes low
+  (xmn5 holding n2 low while n1 is high) makes STB_LV's rises fragile to the solver's stop; not
+  isolated further. Fix: the leaner injector and the hold capacitors are merged with main's
+  up-shifter (commit 4bb6720); the wake of review R13 stays open.
+- The up-shifter that wakes low, to rebuild it: hokdet_lsup of commit 5aac895 (xmn5, 0.3/2 um,
+  drain n2, gate n1, source VSS; the output inverter 0.3/0.6 um; no dummy inverter on n2), with
+  bench ls's wake case and row ls_wake (max 0.1 V) of the same commit.
+- The .ci/run of commit 4bb6720 (fresh clone, 8 cores, nothing else running): green in 4249 s
+  against 6899 s for 29afe5c, SIGNOFF OPEN with 47 of 60 items met. Row testmode met: 32 pulses at
+  the four corners and both signs, 69 960 to 73 483 points, 8.7 to 10.4 minutes a run. No run of
+  any other bench stopped. testmode_mc: 16 of 20 counted 32; pol 1 sample 6 counted 25 (review
+  R1); three stopped with 'timestep too small', cause unrecorded: pol 0 sample 6 at 27.35 us and
+  pol 1 sample 1 at 91.35 us, each at an STB edge (in run dbgff STB_LV's edges fall every 0.8 us,
+  at 51.35, 52.15, ... 55.35 us), and pol 1 sample 10 at 64.53 us, off that grid. With main's injector before it the same 20 runs had
+  none. Cause not found; the stop on an STB edge is the one seen at ff_hot above. Not mended:
+  testmode_mc and both points rows stay in signoff/pending.
