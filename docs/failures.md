@@ -780,3 +780,21 @@ Run folders under /work/runs/s17 on the machine of 25 December (not kept).
   at 51.35, 52.15, ... 55.35 us), and pol 1 sample 10 at 64.53 us, off that grid. With main's injector before it the same 20 runs had
   none. Cause not found; the stop on an STB edge is the one seen at ff_hot above. Not mended:
   testmode_mc and both points rows stay in signoff/pending.
+- Review R10 tried again on these blocks: the sensed clamp and the eight-segment overload bench
+  with its parts and row overload_vref, all of commit 5aac895, on commit b1149b4 (signoff sim
+  overload, four corners, parts 1 and 2, run r10/ov). VREF moved 0.059 to 0.125 mV (row max 1),
+  no wrong-sign pulse, periods within 1.49 %; but at ss_hot, part 2, segment 7 (-40 uA for 5 us)
+  the first UP pulse came 39.5 us after the overload, so only one fell in the 50 us of row
+  overload_recovery (min 2; the period there is 21.6 us). The pedestal moved too (signoff sim
+  pedestal, tt and ss_hot, run r10/pl): tt 0.186 and 0.223 mV (3.0, 3.6 V) against 0.136 and
+  0.096, ss_hot 0.225 and 0.371 against 0.053 and 0.458 (the sense's 0.3 x 20 um gate on SUM);
+  pedestal_mc's worst sample on main is 0.888 mV, so it was not run under mismatch. Not taken:
+  the first pulse's lateness after the long negative overload (charge left by the reset that the
+  overload's end cuts short) needs the recovery looked at first; the row's 50 us stays.
+- The stop of testmode_mc's pol 0 sample 6 rerun from its CI folder, cut at 30 us (ngspice on
+  copies, run st): as in CI, 'timestep too small' at 27.35 us (A); with 1 ns edges on the
+  sequencer's output bridges in place of 100 ps, a stop at 9.75 us at node vref (B); with a 10 ns
+  largest step in place of 20 ns (C), with main's injector before this one (D) and without the
+  one-shot's hold capacitors (E), no stop to 30 us (18 611, 22 488 and 16 843 points). Each change
+  moves the trajectory; none is shown to remove the stop, which three runs to 30 us cannot show.
+  Not mended.
