@@ -34,7 +34,7 @@ item stands in signoff/pending.
 | R10 an overload beyond the OTA's sink goes into VREF | a sensed clamp on SUM | bench overload with +-40 uA 5 us and +-100 uA 2 us and vref_mv (taken back out) | not mended on main (signoff/pending, review_r10); the clamp held VREF to 0.08 mV (design failures, third landing); the path: with SUM at 1.84 V under +20 uA (an overload run with chgtol 1e-15, tt) the reset gate's PMOS diffusions on SUM are 0.84 V forward into their n-well at VREF (design failures, The CI's time and the solver) |
 | R11 power-on reset releases before the core settles | a release that waits for the core | bench startup at 1, 2, 10 us ramps (taken back out) | not mended on main (signoff/pending, review_r11) |
 | R12 pedestal bench does not show the channel's own reset | a channel deck fired by the comparators | not built | signoff/pending, channel_pedestal |
-| R13 STB and POL undefined at power-up | lsup wakes low; POL taken in phase 1 | row inj_pol_move (bench inj, every corner); row ls_wake (not on main) | POL taken in phase 1: V_amp moves 0.036 to 0.076 mV when POL changes while STB is high (signoff sim inj, four corners, 25 December, run s17/z2/inj); the up-shifter that wakes low stopped the self-test at ff_hot pol 0 (stb_lv) and is not on main; the wake and the late DVDD stay open (signoff/pending, review_r13) |
+| R13 STB and POL undefined at power-up | lsup wakes low; POL taken in phase 1 | row inj_pol_move (bench inj, every corner); row ls_wake (not on main) | POL taken in phase 1: V_amp moves 0.036 to 0.076 mV when POL changes while STB is high (signoff sim inj, four corners, 25 December, run s17/z2/inj), 0.079 mV at most over 10 mismatch samples at each corner (bench inj's runs for row inj_step_mc in the .ci/run of commit 14f73c9; no row holds it under mismatch yet); the up-shifter that wakes low stopped the self-test at ff_hot pol 0 (stb_lv) and is not on main; the wake and the late DVDD stay open (signoff/pending, review_r13) |
 
 The second review's cases were checked by the runs named above rather than by reading alone. Case
 SR1 held for the plan (the margin did omit the injector's tolerance; the capacitor is now drawn 2 %
