@@ -9,6 +9,8 @@ hokdet comp bench: comparator trip shift, delays on two ramps, gain and supply c
 * a2_db: the two analog stages' DC gain (INP to O2, peak of the sweep's slope); a_db: INP to the
 *   first inverter's output, the comparator's gain up to its logic.
 * i_ua: the comparator's supply current, its IB diode included, the larger of OUT low and OUT high.
+* i_int_ua: the same while the channel integrates, V_amp at VREF: comp_up's case (INP 1.0 V, INN on
+*   VH 1.2 V) and comp_dn's (INP on VL 0.8 V, INN 1.0 V), the larger; the pair is fully steered.
 .include $ROOT/spice/hokdet_bias.spice
 .include $ROOT/spice/hokdet_comp.spice
 
@@ -60,6 +62,22 @@ echo "i_ua = $&i_ua"
 set vt = "$&vtrip"
 set vhalf = "$&vh"
 set vlow = "$&vdd_v"
+* set V_amp at VREF: comp_up's case, then comp_dn's with INN on 1.0 V (the 10 nF is open in DC)
+dc vin 0.99 1.01 0.01
+meas dc i_up find i(vcs) at=1.0
+set iup_text = "$&i_up"
+alter vvh dc=1.0
+dc vin 0.79 0.81 0.01
+meas dc i_dn find i(vcs) at=0.8
+alter vvh dc=1.2
+let iup_ua = 1e6*$iup_text
+let idn_ua = 1e6*i_dn
+echo "comp: integrating, comp_up's case $&iup_ua uA, comp_dn's $&idn_ua uA"
+let i_int_ua = iup_ua
+if idn_ua > iup_ua
+  let i_int_ua = idn_ua
+end
+echo "i_int_ua = $&i_int_ua"
 tran 0.2n 3.8u
 meas tran ts0 when v(INP)=$vt rise=1 td=0.5u
 meas tran ts1 when v(OUT)=$vhalf rise=1 td=0.5u

@@ -38,7 +38,7 @@ iin 0 sum pwl(0 0 4u 0 {4u+te} {ip20} 5u {ip20} {5u+te} {i1}
 + 267u {-i1} {267u+te} {in20} 268u {in20} {268u+te} {-i1}
 + 358u {-i1} {358u+te} {in5} 359u {in5} {359u+te} {-i1}
 + 429u {-i1} {429u+te} {in40} 430u {in40} {430u+te} {-i1})
-xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
+xch vdd vdd vdd vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .save v(up) v(dn) v(vdd)
 .control
 tran 20n 520u uic

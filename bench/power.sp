@@ -7,7 +7,7 @@ power: mean power of all supplies of the channel at 1 nA input
 .include $ROOT/bench/inc/idle_test.inc
 .param t_on=4u
 iin 0 sum pwl(0 0 {t_on} 0 {t_on+10n} 1n)
-xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
+xch vdd vdd vdd vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .save v(dn) v(vdd) v(dvdd) i(vvdd) i(vdvdd)
 .control
 tran 20n 55u uic

@@ -11,7 +11,7 @@ q1n: charge per pulse at +1 nA and -1 nA, whole channel on transistors
 .include $ROOT/bench/inc/idle_test.inc
 .param t_on=4u iin_a=1n
 iin 0 sum pwl(0 0 {t_on} 0 {t_on+10n} {iin_a})
-xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
+xch vdd vdd vdd vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .save v(up) v(dn) v(vdd)
 .control
 tran 20n 80u uic

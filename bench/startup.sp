@@ -20,7 +20,7 @@ startup: from the supply ramp to an integrating channel
 .include $ROOT/bench/inc/idle_test.inc
 .param t_ramp=10u latch0=0
 iin 0 sum 0
-xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
+xch vdd vdd vdd vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .ic v(xch.xos.pu)={latch0} v(xch.xos.pd)={latch0}
 .save v(xch.rst) v(xch.amp) v(vref) v(vdd)
 .control

@@ -17,7 +17,7 @@ supply: a fast 50 mV supply step while integrating at 1 nA (review R5)
 .csparam ts1={t_step1}
 .csparam ts2={t_step2}
 iin 0 sum pwl(0 0 {t_on} 0 {t_on+10n} -1n)
-xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
+xch vdd vdd vdd vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .save v(up) v(dn) v(xch.rst) v(vdd)
 .control
 tran 20n 95u uic

@@ -51,7 +51,7 @@ vstart start_s 0 pwl(0 0 {t_start} 0 {t_start+1n} {dvdd} {t_start+200n} {dvdd} {
 rstart start_s start 50
 vpol pol_s 0 {pol*dvdd}
 rpol pol_s pol_in 50
-xch vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
+xch vdd vdd vdd vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .save v(up) v(dn) v(xch.amp) v(xch.stb) v(xch.rst) v(vh) v(vl) v(seq_done) v(seq_pass) v(seq_c0)
 + v(seq_c1) v(seq_c2) v(seq_c3) v(seq_c4) v(seq_c5) v(seq_c6) v(seq_c7)
 .control

@@ -4,6 +4,9 @@
 * reports UP or DN. The injector puts 10 fC packets on SUM for the self-test, driven from the 1.2 V
 * sequencer through hokdet_lsup; UP or DN returns through hokdet_lsdn.
 * Ports: see the block interfaces (docs/interfaces.md). AMP and FB are one net here.
+* The 3.3 V supply comes in four pins, tied together on the chip: VDD (core, injector, clamp, level
+* shifters, UP|DN gate), VDD_CUP and VDD_CDN (the comparators) and VDD_OS (the one-shot and
+* hokdet_bias, which draws only I_REF), so that a bench can meter each block's current.
 .include hokdet_core.spice
 .include hokdet_comp.spice
 .include hokdet_oneshot.spice
@@ -13,16 +16,16 @@
 .include hokdet_lsdn.spice
 .include hokdet_clamp.spice
 
-.subckt hokdet_channel VDD DVDD VSS VREF VH VL IREF SUM UP DN STB_LV POL_LV UPDN_LV
-xbias VDD VSS IREF ib_ota ib_cup ib_cdn it hokdet_bias
+.subckt hokdet_channel VDD VDD_CUP VDD_CDN VDD_OS DVDD VSS VREF VH VL IREF SUM UP DN STB_LV POL_LV UPDN_LV
+xbias VDD_OS VSS IREF ib_ota ib_cup ib_cdn it hokdet_bias
 xcore VDD VSS VREF SUM amp amp rst rstb rstf ib_ota hokdet_core
 * estimate: AMP wiring outside the drawn core, its AMP pin to the two comparator inputs (the core's
 * own AMP wiring is extracted)
 xcpa amp VSS cparasitic c=15f
 * comp_up fires when V_amp rises to VH (less delta); comp_dn when it falls to VL (less delta)
-xcup VDD VSS amp VH cup ib_cup hokdet_comp
-xcdn VDD VSS VL amp cdn ib_cdn hokdet_comp
-xos VDD VSS cup cdn it rst rstb rstf UP DN hokdet_oneshot
+xcup VDD_CUP VSS amp VH cup ib_cup hokdet_comp
+xcdn VDD_CDN VSS VL amp cdn ib_cdn hokdet_comp
+xos VDD_OS VSS cup cdn it rst rstb rstf UP DN hokdet_oneshot
 xinj VDD VSS VREF SUM stb pol hokdet_injector
 * clamp on SUM: holds SUM near 0.2 V, not -0.8 V, when an overload draws more than the OTA sources
 * (review R6, -40 uA)
