@@ -1,5 +1,5 @@
 i50: reset settling and pulse rate at +-50 nA, whole channel on transistors
-* Rows: reset_settle (t_settle_ns), rate_50n (f_mhz), reset_settle_stretch, osbias_current (i_os_ua).
+* Rows: reset_settle (t_settle_ns), rate_50n (f_mhz), osbias_current (i_os_ua).
 * For each reset k (the 3rd to the 8th after I_in steps on at t_on, once the rate is steady): from RST's rising edge
 * to V_amp's last entry into VREF(pin) +- 2 mV before RST falls. A reset at whose falling edge V_amp
 * is outside the band fails the run. t_settle_ns is the worst over resets and both signs; f_mhz is

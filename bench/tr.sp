@@ -1,4 +1,6 @@
 hokdet tr bench: one-shot T_r, RST fall, re-fire on a held comparator, power-on reset
+* Rows: t_reset and the stretch row reset_time_stretch (t_r_ns), rst_fall (t_fall_ns), refire
+* (n_fires), rstf_lag (rstf_lag_ns).
 * hokdet_oneshot and hokdet_bias at the corner's supply, loaded as in the channel. The supply
 * ramps from 0 in 1 us (with I_REF) so that the power-on reset, not an operating point, sets the
 * latches; the power-on reset holds RST until the ramp is over and VDD is up (about 2.1 us at tt).

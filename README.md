@@ -97,6 +97,9 @@ From `.ci/run on a fresh clone of commit 4bb6720, 8 cores, nothing else running,
 <!-- end of results -->
 
 Notes (written by hand):
+- The self-test under mismatch fails: pol 1 sample 6 counted 25 pulses, against 28 to 36, and three
+  runs stopped with 'timestep too small' (the clean .ci/run of commit 4bb6720). The table prints
+  that row as not measured, since three of its twenty runs gave no value.
 - The drawn core passes its own configuration whole: `signoff run signoff/core.toml` gave SIGNOFF
   PASS (DRC clean, LVS match, C-only extraction, pm_reset_core 59.7 to 65.4 deg at the four corners,
   the planted layout fault caught) in the run of commit e78b504, 23 December, with the matched
