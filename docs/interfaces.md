@@ -5,6 +5,9 @@ drives it. Every block file in spice/ keeps to it; the channel netlist joins the
 
 ## Supplies and references
 - VDD: 3.3 V analog supply (3.0 to 3.6 V over corners). VSS: 0 V, also every NMOS bulk.
+- hokdet_channel takes the 3.3 V supply on four pins that the chip ties together: VDD (core,
+  injector, clamp, level shifters, UP|DN gate), VDD_CUP and VDD_CDN (the two comparators) and VDD_OS
+  (the one-shot and hokdet_bias). Bench i50 meters each of the last three on its own 0 V source.
 - DVDD: 1.2 V logic supply of the sequencer, the kit's stdcell buffers and the 1.2 V side of the
   level shifters (1.08 to 1.32 V over corners).
 - VREF = 1.00 V, VH = 1.20 V, VL = 0.80 V: bench references, each through 1 kOhm with 10 nF to VSS.
