@@ -31,6 +31,17 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
 - RST fell in 218 ns and T_r was 390 ns. Cause: RST's gate loads were underestimated by about 2x.
   Fix: 1 uA fall current and C_H cut from 30 to 24 um2.
 - RSTF's lag was 32 ns with a 6.3 fF capacitor and 8 ns with none. Fix: 3.6 fF, 21 ns.
+- The comparator drew 12.7 to 13.4 uA while the channel integrates (row comp_current_int, budget
+  12). Cause: with the pair 0.2 V off balance the whole tail flows in xm3a, which xm5a mirrors x2:
+  about 8 uA in stage 2's diode branch against 2 x 2.5 uA at balance. Fix: PMOS limits xla, xlb
+  (4 uA, four IB-diode units) under xm6a and xm6b, in triode at balance (V_SD 78 mV at tt): 9.02 to
+  9.06 uA (signoff sim comp, four corners, 25 December, branch wip-comp).
+- The limit's first cut (xm6a, xm6b at L 0.5 um) missed comp_shift at ss_hot: 8.65 mV (8.25 before),
+  and td_slow rose 10 to 12 ns. Cause: the limits' triode drop degenerates the PMOS mirror; xm6b's
+  raised output resistance cut the current surplus that its larger V_SD gave it over xm6a, which
+  had pulled the trip outward. Fix: xm6a, xm6b at L 0.4 um (same W/L): 8.45 mV, td_slow 56 to 71 ns.
+  An NMOS limit under xm5a, xm5b instead (tried first) degenerated them against the undegenerated
+  xm3a, xm3b and cut stage 2's balanced current from 2.5 to 1.4 uA.
 
 ## Injector, level shifters and sequencer
 - The injector's cross-coupled NOR phase generator had no DC operating point; the transient start
