@@ -6,14 +6,11 @@
 * so the ramp lag (sum of the stages' time constants) stays small.
 * Stage 2: both diode voltages mirrored into NMOS devices, one of them folded back through a PMOS
 * mirror: differential to single-ended with gain at O2. Then three inverters to clean logic.
-* Supply current (bench comp, signoff sim, 25 December): IB diode 1, tail 4, stage 2 2 x 2.5 at
-* balance. Fully steered (the channel's integrating state, AMP 0.2 V from the threshold) the whole
-* tail flows in one diode load, which xm5a mirrors twice over; xla caps that branch at 4 uA, so the
-* comparator draws 9.02 to 9.06 uA there (i_int_ua, four corners; 12.7 to 13.4 uA without the
-* limit) and 9.15 to 9.94 uA with OUT low 23 mV under the trip (i_ua), inverters leakage only.
-* Steered, G6 sits near 0.8 V (xm5a in triode); pulling it back costs the trip about 1 to 4 ns from
-* the integrating state, and its return at a reset moved V_amp's settling by 0.06 mV: reset_settle
-* at ss_hot 39 ns against 22 (its -2 mV undershoot now just crosses; signoff sim i50, 25 December).
+* Supply current: IB diode 1, tail 4, stage 2 2 x 2.5 at balance, inverters leakage only. Fully
+* steered (the channel integrating, V_amp 0.2 V from the threshold) the tail flows in one diode
+* load, which xm5a mirrors twice over: xla caps that branch at 4 uA, so the comparator draws about
+* 9 uA there (bench comp, i_int_ua). G6 then sits near 0.8 V, and pulling it back adds a few ns
+* to a trip from the integrating state.
 * IB: hokdet_bias sinks 1 uA from IB; a PMOS diode to VDD holds it (docs/interfaces.md).
 * Matching (review R1, not mended): the trip's random sigma is about 2.7 mV (10 samples at tt),
 * against 0.8 mV; the stage-1 diode loads, the cross-coupled pair and stage 2 dominate it, not the
@@ -42,7 +39,7 @@ xm7b O2 G6 S5B VSS sg13_hv_nmos w=2u l=0.5u ng=1    $ cascode: removes xm5b's Mi
 xm6a G6 G6 SA VDD sg13_hv_pmos w=1.6u l=0.4u ng=2  $ PMOS diode, 2.56 uA at 1.6 uA/um at the trip (tt); L 0.4 um, not 0.5: with xla's drop under its source, 0.5 um put comp_shift at 8.65 mV at ss_hot (docs/failures.md)
 xm6b O2 G6 SB VDD sg13_hv_pmos w=1.6u l=0.4u ng=2  $ mirror to O2; short L on purpose: its ro, raised by xlb's drop, sets O2's gain (a2 64.6 dB at tt) and its lag (td_slow 56 ns at tt)
 * current limit: stage 2 draws no more than at balance when the pair is fully steered
-xla SA IB VDD VDD sg13_hv_pmos w=8u l=2u ng=4      $ caps xm6a's branch at 4 uA, four units of the IB diode: at the trip 2.56 uA in triode (V_SD 78 mV, V_DSsat 0.20 V, tt); steered 4.0 uA in saturation, xm5a in triode, G6 at 0.78 V (signoff sim comp --corner tt: i_int_ua 9.04 uA, 13.19 without it)
+xla SA IB VDD VDD sg13_hv_pmos w=8u l=2u ng=4      $ caps xm6a's branch at 4 uA, four units of the IB diode: at the trip 2.56 uA in triode (V_SD 78 mV, V_DSsat 0.20 V, tt); steered 4.0 uA in saturation, xm5a in triode, G6 at 0.78 V: i_int_ua 9.04 uA at tt (bench comp)
 xlb SB IB VDD VDD sg13_hv_pmos w=8u l=2u ng=4      $ matched twin under xm6b: the same drop at balance keeps the mirror's ratio (2.65 against 2.56 uA at the trip, tt, 2.68 against 2.58 without the pair); 16 um2, sigma(V_T) about 1.1 mV, a small part of the trip's spread
 * ---- inverters: O2 is low when INP is above the trip, OUT high ----
 xi1n O3 O2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 $ first inverter, minimum size: its gate is most of O2's load, and O2's lag sets the slow-ramp delay (1 um x 0.5 um gave 86 ns, this 55 ns)

@@ -58,6 +58,26 @@ decides depends on where the last reset fell:
   distance past the threshold after a deciding packet's first part, negative where the second part
   decides) and n_late (the deciding packets whose reset came after STB fell).
 
+## Supply current (rows comp_current and comp_current_int, at most 12 uA)
+
+The comparator spends nearly all its time with V_amp between VL and VH, its input pair fully
+steered. There the whole 4 uA tail flows in one stage-1 diode load, and stage 2's diode branch
+would mirror it twice over. PMOS limits of four IB-diode units under xm6a and xm6b cap that
+branch at 4 uA, below stage 2's 5 uA at balance. Bench comp reads the current at V_amp = VREF in
+both comparators' cases (i_int_ua) and near the trip (i_ua). The figures below come from
+`signoff sim signoff/hokdet.toml comp --corner tt,ss_cold,ss_hot,ff_hot -j 3` on 25 December
+(run v2-mc4 of branch wip-comp, merged as it stands).
+
+| corner | i_int_ua | i_ua | comp_shift | td_fast | td_slow |
+|---|---|---|---|---|---|
+| tt | 9.04 uA | 9.48 uA | 7.35 mV | 21.6 ns | 56.0 ns |
+| ss_cold | 9.02 uA | 9.15 uA | 7.15 mV | 21.5 ns | 56.1 ns |
+| ss_hot | 9.02 uA | 9.90 uA | 8.45 mV | 22.1 ns | 60.5 ns |
+| ff_hot | 9.06 uA | 9.94 uA | 7.85 mV | 24.1 ns | 70.9 ns |
+
+comp_shift at ss_hot keeps only 0.05 mV to its 8.5 mV limit. In the same run the trip shift under
+mismatch spans -1.05 to 9.35 mV, with 14 of 40 samples outside the window below.
+
 ## The charge band (rows q_per_pulse, 17 to 23 fC)
 
 The charge per pulse is about C2 x (0.2 V - delta): it moves 0.5 % per mV of delta. The least

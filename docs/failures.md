@@ -42,6 +42,13 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
   had pulled the trip outward. Fix: xm6a, xm6b at L 0.4 um (same W/L): 8.45 mV, td_slow 56 to 71 ns.
   An NMOS limit under xm5a, xm5b instead (tried first) degenerated them against the undegenerated
   xm3a, xm3b and cut stage 2's balanced current from 2.5 to 1.4 uA.
+- With the limits, comp_shift_mc's lowest sample (sample 6) fell from -0.65 to -1.05 mV (ss_cold),
+  though 14 of 40 samples lie outside 3 to 15 mV against 16. Cause: the limits' triode drop
+  degenerates the PMOS mirror, so xm6b's own mismatch, which had lifted that sample by about
+  0.4 mV, counts less. Limits of five units (59 mV drop) gave -1.05 mV too, with xm6a, xm6b at
+  L 0.4 um (15 outside) and at L 0.5 um (14 outside, comp_shift 8.55 mV at ss_hot); signoff sim
+  comp, four corners, 10 samples each, runs cv2 and cv3, 25 December. Not mended: the limit stays
+  at four units, the one variant that holds comp_shift with i_int_ua lowest.
 
 ## Injector, level shifters and sequencer
 - The injector's cross-coupled NOR phase generator had no DC operating point; the transient start
