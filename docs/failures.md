@@ -816,3 +816,34 @@ Run folders under /work/runs/s17 on the machine of 25 December (not kept).
   one-shot's hold capacitors (E), no stop to 30 us (18 611, 22 488 and 16 843 points). Each change
   moves the trajectory; none is shown to remove the stop, which three runs to 30 us cannot show.
   Not mended.
+
+## The supply budget: comparators while integrating, one-shot at 50 nA (25 December, evening)
+- The one-shot and bias drew 10.74 uA at +-50 nA at tt, 7.93 at ss_cold, 7.78 at ss_hot and
+  14.63 at ff_hot, against 6 uA (row osbias_current, bench i50; 3.8 uA at 1 nA). Cause: each
+  starved ramp (TD, DL, BN) drives a plain inverter whose devices both conduct for tens of ns on
+  every reset (xbip 1.8, xfbp 1.7, xtbp 0.9 uA at tt). Not mended: the candidate below met the row
+  but stopped the self-test's solver.
+- The candidate kept aside, to rebuild it: hokdet_oneshot of commit f4bcc31 (recorded in main's
+  history by a merge that takes none of its lines). Each slow node (TD, HL, DL, BN) meets a stage
+  with one leg limited to 0.25 to 1 uA by a mirror of IT or VN. The stage trips where its full
+  device overcomes the limit, about V_T from a rail, and a feedback device then bypasses the
+  limiter and snaps the node to its rail (xtdf on TD, gated by QB; xhlf on HL's limiter; xfbf on
+  DLB's limiter with a second limited stage DLD; xdlf on DL's sink; xbif on BN's sink). A bypass
+  gated by Q, RDB or DL restores full drive on the fast edge. The NMOS diode runs at 0.24 uA
+  (2/17.2 um). RSTF's pull-down is turned on by a gate ramped at 0.6 uA (fall about 2.2 ns) and DL
+  trips at V_T. Resized: C_H 33 um2, xcrst 3.4 um, xcdl 1.1 um with a 1 uA ramp, xcbk 3 um with a
+  0.25 uA sink switched off while RSTF is up, xrbn 0.5 um. Its figures (bench runs of the branch,
+  25 December): osbias_current 5.00 uA at tt, 4.63 to 5.44 uA at the other corners; T_r 224 to
+  227 ns; RST's fall 84 to 92 ns; RSTF's lag 16 to 31 ns; refire 4; pedestal at most 0.52 mV;
+  rate_50n 1.33 to 1.43 MHz; por, q_per_pulse at tt, power and startup held.
+- With that candidate the self-test stopped with 'timestep too small' (a step of 2.5e-20 s) in 4
+  of its 8 runs at the four corners, at tt and ff_hot, both signs, and never at ss_cold or ss_hot
+  (signoff sim testmode, four corners, runs c2_tm_4c with the comparator that stands and
+  c5_oldcomp with the comparator before it). Read from the waveforms up to three of the stops:
+  each falls on one of the one-shot's limited stages, as RST falls through 0.68 and 0.83 V and HL's
+  stage begins to move (two runs), or as TD reaches 0.72 V at its trip (one run). Hold capacitors of 3.6 fF on TD, TB,
+  T, HL, HLB, DLB, DLD and BNB left 3 of 8 stopped (run c3_tm_4c) and lengthened RSTF's lag to
+  33 ns at tt with the pedestal at 0.73 mV; the default transient tolerance (xtrtol 7 in place of
+  20) left ff_hot pol 1 stopped at 28.95 us (run c4_t7). Not taken: a one-shot whose stages
+  switch at about 0.25 uA with no snap, or snaps that the solver takes in its stride, is the
+  next step; row osbias_current stays in signoff/pending.
