@@ -12,30 +12,48 @@
 * (review R6), one pulse each T_r + 90 ns or so (0.34 us at tt).
 * RST: fast rise, falling edge starved by an NMOS mirror of IT (1 uA into about 30 fF, DR3).
 * RSTB: the complement of RSTF, fast: it rises as the finisher opens (hokdet_rstsw needs that).
-* RSTF: rises with RST, falls about 20 ns after RST is down (low-threshold sense + starved delay).
+* RSTF: rises with RST, falls about 20 ns after RST is down (low-threshold sense + starved delay),
+* with a shaped fall of about 2 ns (10-90 %) to which the reset gate's finisher and dummies are set.
+* No inverter follows a starved ramp at its full current: each ramp (TD, HL, DL, BN) meets a stage
+* with one leg limited to 0.25-1 uA from the bias (IT or VN) while the ramp runs, trips where its
+* full device overcomes that limit (about V_T from a rail), and is then snapped to the rail by
+* positive feedback that bypasses the limiter; a bypass gated by the block's own state gives the
+* stage its full drive on the opposite, fast edge (design failures: the crowbar current).
 * POR: RST is held high and the latches reset until the bias current flows, VDD is above V_DET
 * (about 2.4 V tt, 2.10-2.62 V over corners, bench por) and VDD has stopped rising (below about 0.2 V/us);
 * then BV, charged from I_REF, releases it about 0.12 us later (review DR1).
-* Supply current: IT diode 1 uA + NMOS-side diode 1 uA + POR level detector 0.5 uA static; I_OS
-* 1 uA only during a pulse, the trip sink's 0.5 uA only at the ramp's end, the blanking's 0.5 uA
-* only while RSTF is up.
+* Supply current: static, IT diode 1 uA + NMOS-side diode 0.24 uA + POR level detector 0.56 uA
+* (with I_REF 2.81 uA for block and bias at idle, bench tr at tt); I_OS 1 uA only during a pulse,
+* the trip sink's 0.5 uA only at the ramp's end, the delay and blanking ramps' only while they run,
+* the limited stages' at most their limit while a ramp crosses them. At +-50 nA (about 1.38 MHz)
+* one-shot and bias with I_REF draw 5.0 uA at tt, 4.6 uA at ss_cold and ss_hot, 5.4 uA at ff_hot
+* (bench i50), against 10.7, 8.0, 7.8 and 14.6 uA with plain inverters after the ramps.
 * IT: hokdet_bias sinks 1 uA from IT; a PMOS diode to VDD holds it (docs/interfaces.md).
 .subckt hokdet_oneshot VDD VSS CUP CDN IT RST RSTB RSTF UP DN
 * ================= bias =================
 xmpd IT IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1       $ IT diode, 1 uA: 0.5 uA/um at L 4 um (tables: gmid_sg13_hv_pmos, L 4 um), long L: mirror output's VDS differs by 1.5 V
-xmpn VN IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1       $ 1 uA into the NMOS diode
-xmnd VN VN VSS VSS sg13_hv_nmos w=2u l=4u ng=1       $ NMOS diode for the sinks: 0.5 uA/um, gm/ID about 6 (tables: gmid_sg13_hv_nmos, L 4 um)
+xmpn VN IT VDD VDD sg13_hv_pmos w=2u l=16u ng=1     $ a quarter of xmpd's W/L: 0.24 uA into the NMOS diode (was 1 uA: 0.76 uA less static current)
+xmnd VN VN VSS VSS sg13_hv_nmos w=2u l=17.2u ng=1   $ NMOS diode for the sinks: at 0.24 uA it sets VN where 2u/4u did at 1 uA (L fitted: xpls 0.270 uA as before, V_DET unchanged, bench por); its lower gm lets the ramp switch's kick on VN recover over about 180 ns, so a re-fired T_r is 7 ns longer than a single one (1.5 ns before; bench tr's circuit, CUP held)
 * ================= timing ramp =================
 xmos XS VN VSS VSS sg13_hv_nmos w=2u l=4u ng=1       $ I_OS = 1 uA, same unit as xmnd; L 4 um: ro holds the current while X falls 1.4 V
 xmsw X Q XS VSS sg13_hv_nmos w=1u l=0.45u ng=1       $ ramp switch, closed while Q is high: R_on << ramp's 1/gm
 xmpc X Q VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1       $ precharge X to VDD while Q is low: 150 fF in a few ns
-xmch VSS X VSS VSS sg13_hv_nmos w=7u l=4u ng=1       $ C_H, NMOS in inversion (X above VDD - 1.4 V, 1.6 V at 3.0 V): 4.3 fF/um2 x 28 um2 = 120 fF; with X's 20 fF, T_r 230 ns at tt, 225-233 ns over the corners (bench tr; 32 um2 gave 246-252 ns)
+xmch VSS X VSS VSS sg13_hv_nmos w=8.3u l=4u ng=1     $ C_H, NMOS in inversion (X above VDD - 1.4 V, 1.6 V at 3.0 V): 4.3 fF/um2 x 33 um2 = 143 fF; the trip now fires at TD about V_T, about 20 ns earlier than at VDD/2, so 28 um2 became 33: T_r 226 ns at tt, 224-227 ns over the corners (bench tr)
 * Trip: a PMOS referred to VDD, the rail that X starts from, against a 0.5 uA sink: TD rises once
-* V_SG = VDD - X reaches about 1.0 V, a fixed distance below VDD, so the ramp's length does not follow VDD
+* V_SG = VDD - X reaches about 1.0 V, a fixed distance below VDD, so the ramp's length does not follow VDD.
+* TD itself rises slowly (the excess of xtdp over its sink into TD's few fF); see TB below.
 xtdp TD X VDD VDD sg13_hv_pmos w=1u l=4u ng=1        $ trip device: 0.5 uA/um at L 4 um needs V_SG 0.93-1.07 V over ff 70 C to ss 0 C, 1.00 V tt (near its zero-TC density; a DC sweep of the device)
 xtds TD VN VSS VSS sg13_hv_nmos w=1u l=4u ng=1       $ its sink, 0.5 uA: half a unit of xmnd, as xdls; draws nothing while X is at VDD (TD at 0)
-xtbn TB TD VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1     $ TB = not TD, trip at about VDD/2 (PMOS 3x); L 1 um limits crowbar current on TD's slow rise
-xtbp TB TD VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1     $ 3x the NMOS: the trip near VDD/2; L 1 um as xtbn
+xtdr TD RDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  $ clears TD once RDB is up (Q low, both latches reset): no 40 ns fall of TD through xtds. RDB, one gate after Q, keeps T high 0.9-1.3 ns over the corners, four gate delays beyond PUB's rise
+xtdf TD TB TDF VDD sg13_hv_pmos w=1u l=0.4u ng=1      $ snap: once TB starts to fall, pulls TD to VDD: TB's fall through xttn/xttp's conducting range takes under 1 ns, not 6
+xtde TDF QB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1     $ the snap acts only while Q is high, so xtdr clears TD with no current against it
+* TB = not TD, limited while Q is high: xtbn trips against the 0.25 uA of xtbl (TD at about V_T), so
+* the stage conducts at most 0.25 uA through TD's slow rise (0.91 uA average in xtbp before, bench
+* i50's periods at tt); xtbb restores a full pull-up once Q is low, so TB rises fast as TD is cleared
+xtbn TB TD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ full pull-down: trips where it sinks 0.25 uA, TD about 0.55 V; minimum gate on TD (was 2 um2 at L 1 um)
+xtbp TB TD TBP VDD sg13_hv_pmos w=1u l=0.4u ng=1      $ minimum L: TB's rise through xtbb is fast
+xtbl TBP IT VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1     $ limiter, a quarter of xmpd: 0.25-0.29 uA (narrow W)
+xtbb TBP Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1      $ bypass while Q is low
 xttn T TB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ T = TD restored, high at the trip: resets the latches
 xttp T TB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1      $ 2x the NMOS, minimum L: a sharp edge into the latches
 * ================= power-on reset =================
@@ -157,38 +175,80 @@ xrdp2 RD1 POR VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 xrstp RST RDB VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1  $ fast rise: 20 fF in about 2 ns
 xrstn RST RDB RS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xrsts RS VN VSS VSS sg13_hv_nmos w=2u l=4u ng=1      $ starved fall: one unit of xmnd, 1 uA from I_REF
-xcrst RST VSS cap_cmim w=3u l=3u                      $ 14 fF own load (1.5 fF/um2 + edge), about half of RST's 30 fF with gates and route: 0.8 VDD x 30 fF / 1 uA = 80 ns
+xcrst RST VSS cap_cmim w=3.4u l=3.4u                  $ 18 fF own load (1.5 fF/um2 + edge), about half of RST's 35 fF with gates and route: 0.8 VDD x 35 fF / 1 uA = 90 ns; 3.4 um (was 3 um) makes up most of the gate that the HL stage no longer puts on RST: fall 90 ns at tt, 84-92 ns over the corners (bench tr; 100 ns before)
 * ================= RSTF: up with RST, down about 20 ns after RST is down =================
-xhln HL RST VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1   $ low-threshold sense of RST (strong NMOS, weak PMOS: trip near the NMOS threshold, about 0.6 V)
-xhlp HL RST VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1   $ weak: also limits crowbar current during RST's slow fall
-xdlp DL HL VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1     $ DL rises fast when RST rises
-xdln DL HL DLS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xdls DLS VN VSS VSS sg13_hv_nmos w=1u l=4u ng=1      $ starved fall, 0.5 uA
-xcdl DL VSS cap_cmim w=1.5u l=1.5u                    $ 3.6 fF own load beside about 5 fF of gates and drains: RSTF about 20 ns after RST (6.3 fF gave 32 ns, none 8 ns)
-xfbn DLB DL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xfbp DLB DL VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-xffn RSTF DLB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ RSTF driver: a minimum NMOS gate and its route
-xffp RSTF DLB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+* HL = not RST, limited: xhln holds HL low against the 0.5 uA of xhll until RST is near 0 (about
+* 0.45 V); HL then rises, HLB (not HL, limited the same way) falls once HL passes about V_T, and xhlf
+* snaps HL up at RST about 0.4 V. The snap kicks RST up by about 45 mV through xhln's drain
+* overlap, 26 ns before RSTF falls; RST is back near 0 when the finisher opens.
+xhln HL RST VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1   $ holds HL low until RST is near 0; 1 um (was 2): half the drain overlap that couples HL's snap into RST
+xhlp HL RST HLP VDD sg13_hv_pmos w=0.5u l=0.4u ng=1  $ minimum gate on RST (was 0.3/4, 1.2 um2 of gate)
+xhll HLP IT VDD VDD sg13_hv_pmos w=1u l=4u ng=1       $ limiter 0.5 uA: the most this stage conducts while RST falls (a 0.3/4 PMOS's 1-2 uA before); HL's rise to HLB's trip in about 6 ns
+xhlf HLP HLB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1    $ snap: bypasses xhll once HLB falls; off while RST is up (xhlp)
+xhdn HLB HL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  $ full pull-down: trips where it sinks 0.25 uA, HL about 0.55 V
+xhdp HLB HL HDP VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
+xhdl HDP IT VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1     $ limiter 0.25 uA
+xhdb HDP RDB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1    $ bypass while Q or POR is high (RDB low): HLB rises fast as RST rises
+* DL: held at VDD while HL is low, then discharged by 1 uA from I_REF: the RSTF delay. Its trip is
+* at V_T (DLB below), so the delay follows VDD - V_T as the former trip at VDD/2 followed VDD: RSTF
+* opens the loop while V_amp still settles from RST's fall, and the pedestal holds at both supply
+* ends only with that delay's growth with VDD (about 6 ns from 3.0 to 3.6 V; a delay fixed at 28 ns
+* left -0.6 / -0.1 mV, at 14 ns +0.6 / +1.1 mV at 3.0 / 3.6 V, FG at 0.5 uA; bench pedestal).
+xdlp DL HL VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1   $ DL rises fast when RST rises
+xdln DL HL DLS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xdls DLS VN VSS VSS sg13_hv_nmos w=2u l=4u ng=1      $ starved fall, 1 uA: one unit of xmos, about 110 mV/ns into DL's 9 fF
+xcdl DL VSS cap_cmim w=1.1u l=1.1u                    $ 2.3 fF beside about 6.5 fF of gates and drains: RSTF 22 ns after RST's 10 % point at tt, 16-31 ns over the corners (bench tr; 1.5 um gave 27 ns); 20.5 / 25.5 ns at 3.0 / 3.6 V in bench pedestal (18.4 / 25.6 before)
+xdlf DLS DLB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1  $ snap: once DLB rises, bypasses xdls so DL drops to 0 and xfbn turns fully off
+* DLB = not DL, limited: xfbn holds DLB low against 1 uA until DL is near V_T; DLD = not DLB, limited,
+* trips once DLB passes about V_T and xfbf snaps DLB up
+xfbn DLB DL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ full pull-down: trips where it sinks 1 uA, DL about 0.5 V
+xfbp DLB DL FBP VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
+xfbl FBP IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1      $ limiter 1 uA: DLB reaches DLD's trip in about 5 ns (20 ns at 0.25 uA)
+xfbf FBP DLD VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1   $ snap: bypasses xfbl once DLD falls; off while DL is up (xfbp)
+xddn DLD DLB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ full pull-down: trips where it sinks 0.25 uA
+xddp DLD DLB DDP VDD sg13_hv_pmos w=0.5u l=0.4u ng=1
+xddl DDP IT VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1    $ limiter 0.25 uA
+xddb DDP RDB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1   $ bypass while Q or POR is high: DLD rises fast at the reset's start
+* RSTF's fall is shaped with no current through both of its drivers: DLB turns xffp off and xffa on
+* at once, and the pull-down xffn turns on as its gate FG ramps at 0.6 uA. A fast fall (0.3 ns) gave
+* -1.3 / -1.9 mV at 3.0 / 3.6 V (bench pedestal): the finisher and dummies of hokdet_rstsw were set
+* on the former fall of about 1.2 ns, an inverter driven by a slow DLB (whose crowbar current was
+* the 1.7 uA of xfbp and 0.4 uA of xffp). FG's current was fitted at tt: 0.5 uA gave +0.05 / +0.30
+* mV, 0.6 uA -0.11 / +0.05 mV (bench pedestal, tt); with xrbn below, -0.18 / -0.07 mV, and 0.24 to
+* 0.52 mV (magnitude) at ss_cold, ss_hot and ff_hot (0.05 to 0.46 mV before).
+xfsn FG DLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  $ FG falls fast at the reset's start
+xfsp FG DLD FGP VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xfsl FGP IT VDD VDD sg13_hv_pmos w=1.2u l=4u ng=1     $ FG's ramp current, 0.6 uA from I_REF: RSTF falls in about 2.2 ns (10-90 %) at tt
+xffa RSTF DLB FFS VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ off at once as DLB falls: RSTF rises with no current through xffn; 2 um so that xffn sets the fall
+xffn FFS FG VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1    $ RSTF's pull-down, turned on as FG ramps
+xffp RSTF DLB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1   $ RSTF's rise with RST: 0.2 ns
 * ================= OPN and BLK: the loop is open; blanking =================
 * OPN = not RSTF through a minimum inverter: about 1 fF more on RSTF, which moved the pedestal by
-* under 0.01 mV (bench pedestal's deck, tt, 3.0 V). HL, DL and DLB take no new gate: 5 fF more on HL
-* lengthened RSTF's lag by 3 ns and moved the pedestal by 0.4 mV in the same deck.
+* under 0.01 mV (bench pedestal's deck, tt, 3.0 V). Its crowbar on RSTF's 2 ns fall is under 0.06 uA.
 xopn OPN RSTF VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1  $ least gate on RSTF; OPN drives about 5 fF: rise in about 1 ns
 xopp OPN RSTF VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1
-* BN is held at VDD while OPN is low (RSTF up) and discharged by 0.5 uA from I_REF once RSTF is down;
-* BLK = BN through two inverters falls as BN passes V_M: T_b ~ C_BN (VDD - V_M) / 0.5 uA.
-xbkp BN OPN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1    $ holds BN at VDD against the 0.5 uA sink while RSTF is up
-xbks BN VN VSS VSS sg13_hv_nmos w=1u l=4u ng=1          $ starved fall, 0.5 uA: half a unit of xmnd, as xdls
-xcbk BN VSS cap_cmim w=3.6u l=3.6u                       $ 20 fF beside about 9 fF of gates: T_b 102 ns at tt, 4x the wrong comparator's release (20-28 ns, +-20 uA)
-xbin BNB BN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       $ trip at about VDD/2 (PMOS 3x); L 1 um limits crowbar current on the slow ramp
-xbip BNB BN VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
-xbon BLK BNB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ drives the two set gates' BLK inputs
-xbop BLK BNB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+* BN is held at VDD while OPN is low (RSTF up) and discharged by 0.25 uA from I_REF once RSTF is down;
+* BNB rises, and BLK falls, once xbip's V_SG = VDD - BN reaches about 1.0 V (as the trip xtdp):
+* T_b ~ C_BN x 1.0 V / 0.25 uA, about 100 ns whatever VDD, then xbif snaps BN to 0.
+xbkp BN OPN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1    $ precharges BN to VDD while RSTF is up, now against no sink (0.36 uA average before, at i50's rate at tt)
+xbkw BN OPN BKS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1    $ the sink's switch, open while RSTF is up
+xbks BKS VN VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1       $ starved fall, 0.25 uA: a quarter of xmos, as xpls
+xcbk BN VSS cap_cmim w=3u l=3u                          $ 14 fF beside about 4 fF of gates and drains (xbip's gate is not yet inverted): T_b 102 ns at tt, 93-115 ns over the corners, over 3x the wrong comparator's release (20-28 ns; a deck of bench tr's circuit fired at i50's rate)
+* BNB = not BN, limited: xbip (source on VDD) trips against the 0.25 uA of xbil; it conducts at most
+* that while BN falls (1.8 uA average in xbip before, bench i50's periods at tt)
+xbip BNB BN VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1       $ 0.5 uA/um at L 4 um as xtdp: trip at V_SG about 1.0 V, near its zero-TC density
+xbin BNB BN BNS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xbil BNS VN VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1       $ limiter 0.25 uA, as xbks
+xbib BNS DL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1    $ bypass while DL is high (the reset, until 3 ns before RSTF falls): BNB falls fast as BN is precharged
+xbif BKS BNB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1     $ snap: once BNB passes V_T, bypasses xbks and takes BN to 0 in a few ns; 2 um so that it acts before xbon conducts; open with RSTF up (xbkw)
+xbon BLK BNB VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1     $ weak (was 0.5/0.45): little current while BNB leaves 0 slowly, before the snap; BLK still falls in about 1 ns
+xbop BLK BNB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1      $ drives the two set gates' BLK inputs
 * ================= RSTB = not RSTF, fast =================
 * The reset gate's SUM dummy and PMOS half (gates on RSTB) must turn the other way as the finisher
 * opens, not while the loop is still closed (hokdet_rstsw): RSTB is RSTF inverted, one gate later,
 * with fast edges (load: the PMOS half 0.3/0.4, the dummy 0.3/0.5 and route, about 8 fF: about 1 ns).
-xrbn RSTB RSTF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* On RSTF's 2 ns fall it conducts through both devices for about 1 ns (0.10 uA average at i50's rate).
+xrbn RSTB RSTF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ 0.5 um (was 1): less of that current (0.14 to 0.10 uA); RSTB's midpoint 0.1 ns after RSTF's (0.24 ns with 1 um), the pedestal moved by under 0.15 mV (bench pedestal, tt)
 xrbp RSTB RSTF VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 * ================= UP / DN outputs =================
 xu1n UPB PU VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1

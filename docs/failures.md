@@ -31,6 +31,24 @@ Each failure met while designing hokdet: what failed, its cause, and its fix. Ne
 - RST fell in 218 ns and T_r was 390 ns. Cause: RST's gate loads were underestimated by about 2x.
   Fix: 1 uA fall current and C_H cut from 30 to 24 um2.
 - RSTF's lag was 32 ns with a 6.3 fF capacitor and 8 ns with none. Fix: 3.6 fF, 21 ns.
+- The one-shot and bias drew 10.7 uA at +-50 nA at tt (14.6 at ff_hot; row osbias_current, 6).
+  Cause: each starved ramp (TD, DL, BN) drove a plain inverter, on in both devices for tens of ns
+  a reset (xbip 1.8, xfbp 1.7, xtbp 0.9 uA). Fix: each ramp meets a stage with one leg limited to
+  0.25-1 uA from IT or VN, snapped by feedback that bypasses the limiter, with a state-gated bypass
+  for the fast edge; the NMOS diode branch cut from 1 to 0.24 uA: 5.0 uA tt, 4.6 to 5.4 over corners.
+- With the NMOS diode at 0.24 uA as a 0.5/4 um device, every VN sink ran 7 to 12 % high (T_r 209 to
+  186 ns) and xpls, which sets V_DET, 8 % high. Cause: narrow-width effect against the 2 um sinks.
+  Fix: 2 um wide at L 17.2 um, fitted to xpls's former 0.270 uA; V_DET unchanged (bench por).
+- The pedestal went to -1.0 / -2.0 mV (tt, 3.0 / 3.6 V) once RSTF's driver was fed a snapped edge.
+  Cause: RSTF fell in 0.17 ns against about 1.2 ns; the finisher and dummies are set on the slower
+  fall, and the former delay (trip at VDD/2) left a settling residue that grew with VDD. A weak
+  RSTF pull-down alone (0.3/3 um) gave -1.0 / -1.0 mV, a fixed 28 ns delay -0.6 / -0.1 mV. Fix:
+  the pull-down's gate ramped at 0.6 uA (fall about 2.2 ns, no current through both drivers) and
+  DL's trip at V_T, so the delay follows VDD (20.5 / 25.5 ns): -0.18 / -0.07 mV, corners <= 0.52.
+- Limiters' drains kick IT by up to 12 mV; moving them onto the POR stack's PMOS diode (PL1) left IT
+  still but did not move the pedestal. Not taken. A snap of HL at RSTF's own fall kicked RST by
+  140 mV; HL now snaps at RST about 0.4 V, 26 ns earlier. A re-fired T_r is 7 ns longer than a
+  single one (1.5 before): the slower VN diode recovers from the ramp switch's kick in 180 ns. Open.
 
 ## Injector, level shifters and sequencer
 - The injector's cross-coupled NOR phase generator had no DC operating point; the transient start
