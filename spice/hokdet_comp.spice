@@ -40,6 +40,7 @@ xm6a G6 G6 SA VDD sg13_hv_pmos w=1.6u l=0.4u ng=2  $ PMOS diode, 2.56 uA at 1.6 
 xm6b O2 G6 SB VDD sg13_hv_pmos w=1.6u l=0.4u ng=2  $ mirror to O2; short L on purpose: its ro, raised by xlb's drop, sets O2's gain (a2 64.6 dB at tt) and its lag (td_slow 56 ns at tt)
 * current limit: stage 2 draws no more than at balance when the pair is fully steered
 xla SA IB VDD VDD sg13_hv_pmos w=8u l=2u ng=4      $ caps xm6a's branch at 4 uA, four units of the IB diode: at the trip 2.56 uA in triode (V_SD 78 mV, V_DSsat 0.20 V, tt); steered 4.0 uA in saturation, xm5a in triode, G6 at 0.78 V: i_int_ua 9.04 uA at tt (bench comp)
+xcg6 G6 VSS cparasitic c=2f   $ * estimate: the G6 route to the gates of xm6a, xm6b, xm7a and xm7b; without it the self-test at tt, pol 1, stopped the solver (design failures)
 xlb SB IB VDD VDD sg13_hv_pmos w=8u l=2u ng=4      $ matched twin under xm6b: the same drop at balance keeps the mirror's ratio (2.65 against 2.56 uA at the trip, tt, 2.68 against 2.58 without the pair); 16 um2, sigma(V_T) about 1.1 mV, a small part of the trip's spread
 * ---- inverters: O2 is low when INP is above the trip, OUT high ----
 xi1n O3 O2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 $ first inverter, minimum size: its gate is most of O2's load, and O2's lag sets the slow-ramp delay (1 um x 0.5 um gave 86 ns, this 55 ns)

@@ -847,3 +847,12 @@ Run folders under /work/runs/s17 on the machine of 25 December (not kept).
   20) left ff_hot pol 1 stopped at 28.95 us (run c4_t7). Not taken: a one-shot whose stages
   switch at about 0.25 uA with no snap, or snaps that the solver takes in its stride, is the
   next step; row osbias_current stays in signoff/pending.
+- With the comparator's stage-2 limit, the self-test at tt, pol 1, stopped with 'timestep too
+  small' (a step of 2.5e-20 s) at 8.05 us, just as the sequencer starts; its other seven runs at
+  the four corners counted 32 (signoff sim testmode, four corners, run m_tm_4c). The same deck
+  with the comparator before the limit ran through 8.1 us, so the limit moved the solver's path
+  onto the stop; at the stop the steered comparators sat with G6 at 0.78 V and S5B drifting,
+  nothing switching. With 1 fF route estimates on SA and SB the run stopped at 99.7 us (run
+  c6_c1); with a 2 fF route estimate on G6, the net that joins four gates, all eight runs counted
+  32 in 70 268 to 73 820 points (runs c7_c2 and c8_c2). Taken, the estimate on G6: the stop is a
+  property of the solver's path, and no run shows that this load removes its cause.
