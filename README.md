@@ -159,12 +159,11 @@ signoff/pending, the project's one list of what is not met or not built yet, whi
   self-test's cost held by counts, not seconds), the least distance by which V_amp passes the
   threshold after a deciding packet's first part (pass_mv), and the power-on reset's release. The
   RTL's outputs leave the co-simulation 30 ns after the clock edge, longer than the largest analog
-  step, so that no output lands inside a step already taken. The simulated channel holds 323
-  sg13_hv MOS devices (the one-shot 128, the core 90 as extracted, the two comparators 40, the
+  step, so that no output lands inside a step already taken. The simulated channel holds 327
+  sg13_hv MOS devices (the one-shot 128, the core 90 as extracted, the two comparators 44, the
   injector 30, the two up-shifters 14, the bias, clamp, down-shifter and UP/DN gate 21) and the
-  deck adds the kit's buffers on DVDD; one run at tt, pol 1, takes 71 552 accepted points and
-  8 min 40 s on one core with nothing else running (signoff sim testmode --corner tt --at pol=1
-  -j 1, run s17/alone, 25 December), and 8.7 to 10.4 minutes a run with CI's eight side by side.
+  deck adds the kit's buffers on DVDD; one run at tt, pol 1, takes 72 372 accepted points
+  (signoff sim testmode --corner tt --at pol=1, run c7_c2, 25 December).
 - Some self-test runs still stop with 'timestep too small': a NaN from a log() inside the PSP model at
   a Newton iterate far from the solution, which ngspice's transient does not recover from (design
   failures). The node that ngspice names in its message (vref, sum or stb_lv in these runs) is the
