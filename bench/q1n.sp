@@ -2,7 +2,8 @@ q1n: charge per pulse at +1 nA and -1 nA, whole channel on transistors
 * Rows: q_per_pulse, q_per_pulse_mc (q_fc), function_typ (q_err_pct).
 * Each sign is its own run from a supply ramp: I_in steps on at t_on, and q = |I_in| x the mean period
 * over the first three pulses after t_on (two whole periods; pulses that the power-up fires, before
-* t_on, are not counted).
+* t_on, are not counted). The run is 100 us long: the first pulse may come up to about 55 us, since
+* the power-on reset can leave V_amp up to 85 mV from VREF (review R11; ss_cold, sample 5: 36 us).
 * +1 nA is conventional current into SUM: V_amp falls and fires DN; -1 nA fires UP.
 * q_fc is the sign farther from 20 fC; q_err_pct its error in % of 20 fC. A pulse of the other sign
 * after t_on fails the run.
@@ -14,8 +15,8 @@ iin 0 sum pwl(0 0 {t_on} 0 {t_on+10n} {iin_a})
 xch vdd vdd vdd vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .save v(up) v(dn) v(vdd)
 .control
-tran 20n 80u uic
-meas tran vdd_end find v(vdd) at=79u
+tran 20n 100u uic
+meas tran vdd_end find v(vdd) at=99u
 let th = vdd_end/2
 meas tran tdn1 when v(dn)=$&th rise=1 from=4u
 meas tran tdn3 when v(dn)=$&th rise=3 from=4u
@@ -33,8 +34,8 @@ print q_dn
 set q_dn_text = "$&q_dn"
 alterparam iin_a=-1n
 reset
-tran 20n 80u uic
-meas tran vdd_end2 find v(vdd) at=79u
+tran 20n 100u uic
+meas tran vdd_end2 find v(vdd) at=99u
 let th2 = vdd_end2/2
 meas tran tup1 when v(up)=$&th2 rise=1 from=4u
 meas tran tup3 when v(up)=$&th2 rise=3 from=4u

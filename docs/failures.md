@@ -856,3 +856,12 @@ Run folders under /work/runs/s17 on the machine of 25 December (not kept).
   c6_c1); with a 2 fF route estimate on G6, the net that joins four gates, all eight runs counted
   32 in 70 268 to 73 820 points (runs c7_c2 and c8_c2). Taken, the estimate on G6: the stop is a
   property of the solver's path, and no run shows that this load removes its cause.
+
+## The charge-per-pulse window and the power-on reset (26 December)
+- The CI run of commit 7a33fb5 failed row q_per_pulse_mc_corners: at ss_cold, mismatch sample 5,
+  bench q1n found no third DN pulse in its 80 us. Cause, from the sample's deck rerun with its
+  waveforms (/work/runs/q1n_s5): review R11. RST was held while the OTA swung SUM and AMP from
+  1.57 V down to 0.96 V; the power-on reset released at about 2.9 us, with SUM 9 mV below VREF, and
+  the detector's 1 pF left V_amp 85 mV above VREF. The first pulse came at 35.9 us (25.5 to 27.4 us
+  in the other samples) and the third at 80.8 us. Fix: the bench runs 100 us; the sample's charge
+  per pulse is then 22.45 fC (DN) and 21.66 fC (UP). R11 stays listed with this case.
