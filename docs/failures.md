@@ -865,3 +865,39 @@ Run folders under /work/runs/s17 on the machine of 25 December (not kept).
   the detector's 1 pF left V_amp 85 mV above VREF. The first pulse came at 35.9 us (25.5 to 27.4 us
   in the other samples) and the third at 80.8 us. Fix: the bench runs 100 us; the sample's charge
   per pulse is then 22.45 fC (DN) and 21.66 fC (UP). R11 stays listed with this case.
+
+## The one-shot's supply at 50 nA, second and third attempts (26 December)
+Run folders under /work/runs/os2_runs and /work/runs/os2_dev on the machine of 26 December (not
+kept). Row osbias_current, one-shot and bias with I_REF, bench i50: 10.72 uA at tt, 7.92 at
+ss_cold, 7.78 at ss_hot, 14.61 at ff_hot on main. The first attempt is the snapped candidate above.
+- Where it goes, from a dev deck of bench i50 (-50 nA) with each VDD-sourced PMOS of the one-shot on
+  its own 0 V meter: at tt xbip 1.79, xfbp 1.73, xmpn 1.01, xmpd 1.00, xtbp 0.91, xffp 0.38, xbkp
+  0.35 uA; at ff_hot xfbp 2.93, xbip 2.80, xtbp 1.46 uA (runs base_tt_up, base_ff_up).
+- Second attempt (J3): a PMOS limiter from IT under the inverter after each ramp (TB 1 uA with a
+  bypass on Q and xtdr clearing TD on RDB; DLA 2 uA; BNA 1 uA), a second limited stage (1 uA, bypass
+  on QB) or a weak L 2 um stage after each limited one, minimum inverters after that; RSTF pulled
+  down through xffa (DLB) and xffn, whose gate FG ramps at 0.6 uA; HL's PMOS under a 1.5 uA limiter;
+  the NMOS diode at 0.25 uA (xmpn L 16 um, xmnd L 17.2 um); BN's sink switched off while RSTF is up;
+  C_H 29.2 um2; no capacitor on DL. osbias_current 4.86 to 5.91 uA, pedestal at most 0.445 mV, T_r
+  223 to 235 ns, but RSTF's lag 9.0 ns at ss_cold and 40.5 ns at ff_hot (row 10 to 40), and the
+  self-test stopped with 'timestep too small' in 4 of 8 runs (tt and ff_hot, both signs; run J3).
+  Cause of the lag's spread (20.5 and 28.4 ns at tt and ff_hot before): the HL limiter's fixed
+  current against xhln, which grows at ff, moved HL's trip lower on RST's tail (+9 ns at ff_hot,
+  bench tr, runs J3 and L).
+- A weak ratioed first stage on DL in place of the DLA limiter (K: 0.3/2 and 0.6/1.8 um) left the
+  spread as it was (lag 14.4 to 45.4 ns) and drew 6.07 uA at ff_hot: not taken.
+- Third attempt (O1, commit 7ab95bc, branch wip-os2, recorded in main's history by a merge that
+  takes none of its lines), to rebuild it: J3 with HL's limiter replaced by a second 0.3/4 um PMOS in
+  series with xhlp, gate on VSS (it tracks the corner); T from TB through a weak stage (0.5/2 um) and
+  two minimum inverters; the NMOS diode at 0.125 uA (xmpn L 32 um, xmnd L 34.4 um); BN's sink
+  0.25 uA and its capacitor the kit's least MIM, 1.14 um; RSTB's driver halved (0.5/0.45, 1/0.4 um);
+  DL's sink 0.5 uA. Figures (signoff sim, four corners): osbias_current 4.67 to 5.73 uA (5.14 at
+  tt); T_r 226.6 to 241.1 ns; RST's fall at least 89 ns; refire 4 to 5; RSTF's lag 12.5 to 36.1 ns;
+  pedestal at most 0.555 mV; reset_settle at most 39.4 ns; rate_50n at least 1.315 MHz. The
+  self-test counted 32 in 6 runs (74 531 to 79 377 points, about 8 % more than main's) and stopped
+  with 'timestep too small' in 2: ss_cold pol 0 at 77.40 us and ff_hot pol 1 at 10.34 us. The
+  ff_hot stop came with the one-shot idle (Q, RST, DL, BN at rest, STB low) just before an STB edge,
+  and the same deck cut at 10.34 us ran through: the trajectory-sensitive stop of the fifth look,
+  moved onto these runs. Not merged: the self-test is a locked row met on main. q1n, power, startup,
+  overload, por and supply were not run with it.
+- Three attempts recorded; row osbias_current stays in signoff/pending with this best figure.
