@@ -864,7 +864,9 @@ Run folders under /work/runs/s17 on the machine of 25 December (not kept).
   1.57 V down to 0.96 V; the power-on reset released at about 2.9 us, with SUM 9 mV below VREF, and
   the detector's 1 pF left V_amp 85 mV above VREF. The first pulse came at 35.9 us (25.5 to 27.4 us
   in the other samples) and the third at 80.8 us. Fix: the bench runs 100 us; the sample's charge
-  per pulse is then 22.45 fC (DN) and 21.66 fC (UP). R11 stays listed with this case.
+  per pulse is then 22.45 fC (DN) and 21.66 fC (UP). R11 stays listed with this case. The .ci/run
+  of commit 5a43425 (fresh clone, 8 cores, nothing else running): green in 3554 s, SIGNOFF OPEN with
+  48 of 62 items met, q_per_pulse_mc_corners met (17.44 to 22.73 fC), every failed item pending.
 
 ## The one-shot's supply at 50 nA, second and third attempts (26 December)
 Run folders under /work/runs/os2_runs and /work/runs/os2_dev on the machine of 26 December (not

@@ -29,7 +29,7 @@ item stands in signoff/pending.
 | R5 the supply reaches SUM | a 50 mV VDD step in 10 ns while integrating at 1 nA | rows supply_step_resets, supply_step_period (bench supply, every corner) | no reset fired; periods within 0.24 to 0.38 % (signoff sim supply, four corners, 23 December, schematic core) |
 | R6 an overload counts the wrong sign | re-arm only on a comparator seen low after the reset, else after about 100 ns of blanking | rows overload_wrong, overload_recovery, overload_period (bench overload: +-20 and +-5 uA, both signs, every corner) | 0 wrong-sign pulses, 2 pulses after, period back within 0.12 to 1.26 % (signoff sim overload, four corners, 23 December, schematic core); -40 uA fired DN pulses: mended by a clamp on SUM (hokdet_clamp, a source follower from VDD with its gate on VREF) and +-40 uA segments added to the bench: 0 wrong-sign pulses, 2 after, worst period 8.12 % (tt, +40 uA) and 1.59 % (ff_hot) (signoff sim overload --corner tt,ff_hot, 23 December); ss_cold and ss_hot in the full run |
 | R7 smaller items | the one-shot's load file; references ramping with VDD; gross leakage; the power-on reset's level; device comments | oneshot_loads.inc follows the reset gate; row startup_refs; rows sum_leak_gross_*; rows por_level and por_floor_* (bench por); the reset gate's comments hold one reason each, history in design failures | the power-on reset's level detector's devices twice as wide: V_DET falling 2.39 V tt, 2.62 V ss_cold, 2.44 V ss_hot, 2.10 V ff_hot, at least 376 mV under 3.0 V, and each above a supply at which q1n still gave 17.7 to 21.9 fC at that corner (signoff sim por, four corners; q1n --at vdd, 23 December); startup 0.721 us and power 0.2217 mW at tt unchanged (signoff sim startup power); under mismatch, 10 samples at each corner, V_DET falling 2.093 to 2.654 V, sigma 13.6 mV, every sample inside its corner's bounds, the floors by 2 to 3.2 sigma (signoff sim por --samples 10, four corners, 23 December; no mismatch row yet) |
-| R8 self-test runs at their limit and fail under mismatch | one sign a run; a budget by counts | rows testmode, testmode_mc (at pol 0 and 1), testmode_points, testmode_points_mc (at most 60 000 points a run) | one sign a run built; with the injector that latches POL in phase 1, row testmode met: 32 pulses at every corner and sign, 69 960 to 73 483 points, 8.7 to 10.4 minutes a run on 8 busy cores (.ci/run of commit 4bb6720, 25 December); testmode_mc: 16 of 20 runs count 32, sample 6 pol 1 counts 25 (R1), three stop; points above 60 000: signoff/pending |
+| R8 self-test runs at their limit and fail under mismatch | one sign a run; a budget by counts | rows testmode, testmode_mc (at pol 0 and 1), testmode_points, testmode_points_mc (at most 60 000 points a run) | one sign a run built; with the injector that latches POL in phase 1, row testmode met: 32 pulses at every corner and sign, 70 268 to 73 820 points (.ci/run of commit 5a43425, 26 December); testmode_mc: 15 of 20 runs count 32, pol 1 sample 6 counts 26 (R1), pol 1 sample 8 counts 32 against 33 on the channel, three stop; points above 60 000: signoff/pending |
 | R9 a packet reaches SUM in two parts | the margin taken with both parts; the deciding packet's first part shown | bench inj (rise_up_mv, fall_up_mv, rise_dn_mv, fall_dn_mv); bench testmode (pass_mv, pass_first_mv, part1_mv, n_late); the comparator's design note, section The self-test | parts +91.7/+10.4 mV (POL = 1) and -112.7/+10.5 mV (POL = 0) at tt, +87.3/+15.0 and -117.4/+15.0 mV at ff_hot with the injector that latches POL in phase 1 (signoff sim inj, four corners, 25 December, run s17/z2/inj; the injector before it: +91.3/+10.6 and -112.9/+10.8 mV at tt, run s15/inj); at ff_hot pol 1, 8 packets: 4 pulses, pass_mv +5.2 mV, pass_first_mv -3.8 mV (signoff sim testmode --corner ff_hot --at npk=8 --at pol=1, run s15/tm8); the injector's comments give the parts |
 | R10 an overload beyond the OTA's sink goes into VREF | a sensed clamp on SUM | bench overload with +-40 uA 5 us and +-100 uA 2 us and vref_mv (taken back out) | not mended on main (signoff/pending, review_r10); the clamp held VREF to 0.08 mV (design failures, third landing); the path: with SUM at 1.84 V under +20 uA (an overload run with chgtol 1e-15, tt) the reset gate's PMOS diffusions on SUM are 0.84 V forward into their n-well at VREF (design failures, The CI's time and the solver) |
 | R11 power-on reset releases before the core settles | a release that waits for the core | bench startup at 1, 2, 10 us ramps (taken back out) | not mended on main (signoff/pending, review_r11) |
@@ -37,7 +37,7 @@ item stands in signoff/pending.
 | R13 STB and POL undefined at power-up | lsup wakes low; POL taken in phase 1 | row inj_pol_move (bench inj, every corner); row ls_wake (not on main) | POL taken in phase 1: V_amp moves 0.036 to 0.076 mV when POL changes while STB is high (signoff sim inj, four corners, 25 December, run s17/z2/inj), 0.079 mV at most over 10 mismatch samples at each corner (bench inj's runs for row inj_step_mc in the .ci/run of commit 14f73c9; no row holds it under mismatch yet); the up-shifter that wakes low stopped the self-test at ff_hot pol 0 (stb_lv) and is not on main; the wake and the late DVDD stay open (signoff/pending, review_r13) |
 | Budget: comparator current while integrating | stage 2 capped at 4 uA when the input pair is fully steered | row comp_current_int (bench comp, V_amp at VREF, both comparators' cases) | 9.02 to 9.06 uA at the four corners, 12.66 to 13.36 before the cap (signoff sim comp, 25 December) |
 | Budget: one-shot and bias at 50 nA | limited stages after each starved ramp | row osbias_current (bench i50, four corners) | not met: 7.78 to 14.61 uA; candidates met it (best 4.67 to 5.73 uA) but stopped the self-test's solver |
-| Stretch row on the reset time | the reset time is T_r, not V_amp's settling | row reset_time_stretch (bench tr) | not met: T_r 225.46 to 232.36 ns against 200 ns (CI of 4bb6720, row t_reset) |
+| Stretch row on the reset time | the reset time is T_r, not V_amp's settling | row reset_time_stretch (bench tr) | not met: T_r 225.46 to 232.36 ns against 200 ns (.ci/run of commit 5a43425) |
 
 The second review's cases were checked by the runs named above rather than by reading alone. Case
 SR1 held for the plan (the margin did omit the injector's tolerance; the capacitor is now drawn 2 %
