@@ -2,8 +2,9 @@ q1n: charge per pulse at +1 nA and -1 nA, whole channel on transistors
 * Rows: q_per_pulse, q_per_pulse_mc (q_fc), function_typ (q_err_pct).
 * Each sign is its own run from a supply ramp: I_in steps on at t_on, and q = |I_in| x the mean period
 * over the first three pulses after t_on (two whole periods; pulses that the power-up fires, before
-* t_on, are not counted). The run is 100 us long: the first pulse may come up to about 55 us, since
-* the power-on reset can leave V_amp up to 85 mV from VREF (review R11; ss_cold, sample 5: 36 us).
+* t_on, are not counted). The run is 100 us long, so a first pulse as late as about 55 us still has
+* its third inside: the power-on reset can release before the core settles (review R11; at ss_cold,
+* mismatch sample 5, it left V_amp 85 mV above VREF and the first DN pulse came at 36 us).
 * +1 nA is conventional current into SUM: V_amp falls and fires DN; -1 nA fires UP.
 * q_fc is the sign farther from 20 fC; q_err_pct its error in % of 20 fC. A pulse of the other sign
 * after t_on fails the run.

@@ -903,3 +903,13 @@ ss_cold, 7.78 at ss_hot, 14.61 at ff_hot on main. The first attempt is the snapp
   moved onto these runs. Not merged: the self-test is a locked row met on main. q1n, power, startup,
   overload, por and supply were not run with it.
 - Three attempts recorded; row osbias_current stays in signoff/pending with this best figure.
+- The second attempt's first self-test stop (J3, tt, pol 1, at 8.05 us) rerun from its folder and
+  cut at 8.1 us stopped at the same time: every one-shot node, RST, RSTF and STB were at rest, SUM
+  and VREF at 1.000 V, and the last accepted step (9.3 ns) ended just as the sequencer's first STB
+  edge came through its output bridge. Cause: the trajectory-sensitive stop above, on an STB edge;
+  not mended.
+- In the .ci/run of commit 5a43425, testmode_mc's pol 1 sample 8 failed its run: the sequencer
+  counted 32 pulses while the channel made 33 in the test's window (the 7a33fb5 run of the same
+  netlists gave the same). Cause not looked at (a pulse too close to the window's end or to the
+  previous one for the sequencer's count are the first places to look). Listed in testmode_mc's
+  pending row.

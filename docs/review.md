@@ -32,7 +32,7 @@ item stands in signoff/pending.
 | R8 self-test runs at their limit and fail under mismatch | one sign a run; a budget by counts | rows testmode, testmode_mc (at pol 0 and 1), testmode_points, testmode_points_mc (at most 60 000 points a run) | one sign a run built; with the injector that latches POL in phase 1, row testmode met: 32 pulses at every corner and sign, 70 268 to 73 820 points (.ci/run of commit 5a43425, 26 December); testmode_mc: 15 of 20 runs count 32, pol 1 sample 6 counts 26 (R1), pol 1 sample 8 counts 32 against 33 on the channel, three stop; points above 60 000: signoff/pending |
 | R9 a packet reaches SUM in two parts | the margin taken with both parts; the deciding packet's first part shown | bench inj (rise_up_mv, fall_up_mv, rise_dn_mv, fall_dn_mv); bench testmode (pass_mv, pass_first_mv, part1_mv, n_late); the comparator's design note, section The self-test | parts +91.7/+10.4 mV (POL = 1) and -112.7/+10.5 mV (POL = 0) at tt, +87.3/+15.0 and -117.4/+15.0 mV at ff_hot with the injector that latches POL in phase 1 (signoff sim inj, four corners, 25 December, run s17/z2/inj; the injector before it: +91.3/+10.6 and -112.9/+10.8 mV at tt, run s15/inj); at ff_hot pol 1, 8 packets: 4 pulses, pass_mv +5.2 mV, pass_first_mv -3.8 mV (signoff sim testmode --corner ff_hot --at npk=8 --at pol=1, run s15/tm8); the injector's comments give the parts |
 | R10 an overload beyond the OTA's sink goes into VREF | a sensed clamp on SUM | bench overload with +-40 uA 5 us and +-100 uA 2 us and vref_mv (taken back out) | not mended on main (signoff/pending, review_r10); the clamp held VREF to 0.08 mV (design failures, third landing); the path: with SUM at 1.84 V under +20 uA (an overload run with chgtol 1e-15, tt) the reset gate's PMOS diffusions on SUM are 0.84 V forward into their n-well at VREF (design failures, The CI's time and the solver) |
-| R11 power-on reset releases before the core settles | a release that waits for the core | bench startup at 1, 2, 10 us ramps (taken back out) | not mended on main (signoff/pending, review_r11) |
+| R11 power-on reset releases before the core settles | a release that waits for the core | bench startup at 1, 2, 10 us ramps (taken back out); bench q1n under mismatch (row q_per_pulse_mc_corners) | not mended on main (signoff/pending, review_r11); at ss_cold sample 5 V_amp started 85 mV above VREF (.ci/run of 7a33fb5) |
 | R12 pedestal bench does not show the channel's own reset | a channel deck fired by the comparators | not built | signoff/pending, channel_pedestal |
 | R13 STB and POL undefined at power-up | lsup wakes low; POL taken in phase 1 | row inj_pol_move (bench inj, every corner); row ls_wake (not on main) | POL taken in phase 1: V_amp moves 0.036 to 0.076 mV when POL changes while STB is high (signoff sim inj, four corners, 25 December, run s17/z2/inj), 0.079 mV at most over 10 mismatch samples at each corner (bench inj's runs for row inj_step_mc in the .ci/run of commit 14f73c9; no row holds it under mismatch yet); the up-shifter that wakes low stopped the self-test at ff_hot pol 0 (stb_lv) and is not on main; the wake and the late DVDD stay open (signoff/pending, review_r13) |
 | Budget: comparator current while integrating | stage 2 capped at 4 uA when the input pair is fully steered | row comp_current_int (bench comp, V_amp at VREF, both comparators' cases) | 9.02 to 9.06 uA at the four corners, 12.66 to 13.36 before the cap (signoff sim comp, 25 December) |
