@@ -909,7 +909,6 @@ ss_cold, 7.78 at ss_hot, 14.61 at ff_hot on main. The first attempt is the snapp
   edge came through its output bridge. Cause: the trajectory-sensitive stop above, on an STB edge;
   not mended.
 - In the .ci/run of commit 5a43425, testmode_mc's pol 1 sample 8 failed its run: the sequencer
-  counted 32 pulses while the channel made 33 in the test's window (the 7a33fb5 run of the same
-  netlists gave the same). Cause not looked at (a pulse too close to the window's end or to the
+  counted 32 pulses while the channel made 33 in the test's window. Cause not looked at (a pulse too close to the window's end or to the
   previous one for the sequencer's count are the first places to look). Listed in testmode_mc's
   pending row.
