@@ -167,11 +167,13 @@ signoff/pending, the project's one list of what is not met or not built yet, whi
   injector 30, the two up-shifters 14, the bias, clamp, down-shifter and UP/DN gate 21) and the
   deck adds the kit's buffers on DVDD; one run at tt, pol 1, takes 72 372 accepted points
   (signoff sim testmode --corner tt --at pol=1, run c7_c2, 25 December).
-- Some self-test runs still stop with 'timestep too small': a NaN from a log() inside the PSP model at
-  a Newton iterate far from the solution, which ngspice's transient does not recover from (design
-  failures). The node that ngspice names in its message (vref, sum or stb_lv in these runs) is the
-  one it reports as not converged; the message does not name the device whose log() failed. Rows
-  testmode_mc and the points rows stand in signoff/pending with what the runs show.
+- Some self-test runs still stop with 'timestep too small'. In the stops read so far a Newton
+  iteration's linear solve put hundreds of nodes far out of range (up to about 1e7 V), the square
+  root in the SRH term of the kit's JUNCAP200 junction model then gave a NaN, and ngspice's
+  transient does not recover from a NaN. ngspice keeps the pivot order that it chose at the first
+  time point, with the circuit unpowered (design failures). The node that ngspice names in its
+  message (vref, sum or stb_lv in these runs) is not where the NaN arose. Rows testmode_mc and the
+  points rows stand in signoff/pending with what the runs show.
 
 ## Layout of the repository
 
