@@ -54,6 +54,10 @@ rpol pol_s pol_in 50
 xch vdd vdd vdd vdd dvdd 0 vref vh vl iref sum up dn stb_lv pol_lv updn_lv hokdet_channel
 .save v(up) v(dn) v(xch.amp) v(xch.stb) v(xch.rst) v(vh) v(vl) v(seq_done) v(seq_pass) v(seq_c0)
 + v(seq_c1) v(seq_c2) v(seq_c3) v(seq_c4) v(seq_c5) v(seq_c6) v(seq_c7)
+* The matrix is solved by KLU, not Sparse 1.3: the same counts and about as many points, about 15 %
+* less time a run (eight runs side by side, design failures of 26 December). Neither solver is
+* shown to avoid the solver stop recorded there.
+.option klu
 .control
 if polc <> 0 and polc <> 1
   echo "Error: pol is 0 or 1, not $&polc"

@@ -16,28 +16,44 @@
 * POR: RST is held high and the latches reset until the bias current flows, VDD is above V_DET
 * (about 2.4 V tt, 2.10-2.62 V over corners, bench por) and VDD has stopped rising (below about 0.2 V/us);
 * then BV, charged from I_REF, releases it about 0.12 us later (review DR1).
-* Supply current: IT diode 1 uA + NMOS-side diode 1 uA + POR level detector 0.5 uA static; I_OS
-* 1 uA only during a pulse, the trip sink's 0.5 uA only at the ramp's end, the blanking's 0.5 uA
-* only while RSTF is up.
+* No inverter follows a starved ramp at its full current (TD, DL and BN; HL through a series
+* device): each ramp meets a stage whose PMOS is limited to 1-2 uA by a mirror of IT, and each slow
+* edge that such a stage makes meets a second limited stage; a bypass gated by Q or QB gives a limited
+* stage its full drive on the opposite edge, which comes while the reset starts. No positive feedback.
+* Supply current: static, IT diode 1 uA + NMOS-side diode 0.125 uA + POR level detector 0.55 uA; I_OS
+* 1 uA only during a pulse, the trip sink's 0.5 uA only at the ramp's end, the delay ramp's 0.5 uA
+* and the blanking's 0.25 uA only while they run, a limited stage at most its limit while a ramp
+* crosses it. With I_REF and hokdet_bias: 4.72 to 5.87 uA over the four corners, 5.23 uA at tt at +-50 nA (bench i50, row osbias_current).
 * IT: hokdet_bias sinks 1 uA from IT; a PMOS diode to VDD holds it (docs/interfaces.md).
 .subckt hokdet_oneshot VDD VSS CUP CDN IT RST RSTB RSTF UP DN
 * ================= bias =================
 xmpd IT IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1       $ IT diode, 1 uA: 0.5 uA/um at L 4 um (tables: gmid_sg13_hv_pmos, L 4 um), long L: mirror output's VDS differs by 1.5 V
-xmpn VN IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1       $ 1 uA into the NMOS diode
-xmnd VN VN VSS VSS sg13_hv_nmos w=2u l=4u ng=1       $ NMOS diode for the sinks: 0.5 uA/um, gm/ID about 6 (tables: gmid_sg13_hv_nmos, L 4 um)
+xmpn VN IT VDD VDD sg13_hv_pmos w=2u l=32u ng=1      $ an eighth of xmpd's W/L: 0.125 uA into the NMOS diode (1 uA before: 0.875 uA less static current)
+xmnd VN VN VSS VSS sg13_hv_nmos w=2u l=34.4u ng=1    $ NMOS diode for the sinks: at 0.125 uA it sets VN about where 2u/4u did at 1 uA (L scaled from 17.2 um at 0.24 uA), so a 2u/4u sink still carries about 1 uA
 * ================= timing ramp =================
 xmos XS VN VSS VSS sg13_hv_nmos w=2u l=4u ng=1       $ I_OS = 1 uA, same unit as xmnd; L 4 um: ro holds the current while X falls 1.4 V
 xmsw X Q XS VSS sg13_hv_nmos w=1u l=0.45u ng=1       $ ramp switch, closed while Q is high: R_on << ramp's 1/gm
 xmpc X Q VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1       $ precharge X to VDD while Q is low: 150 fF in a few ns
-xmch VSS X VSS VSS sg13_hv_nmos w=7u l=4u ng=1       $ C_H, NMOS in inversion (X above VDD - 1.4 V, 1.6 V at 3.0 V): 4.3 fF/um2 x 28 um2 = 120 fF; with X's 20 fF, T_r 230 ns at tt, 225-233 ns over the corners (bench tr; 32 um2 gave 246-252 ns)
+xmch VSS X VSS VSS sg13_hv_nmos w=7.3u l=4u ng=1     $ C_H, NMOS in inversion (X above VDD - 1.4 V, 1.6 V at 3.0 V): 4.3 fF/um2 x 29 um2 = 126 fF; the limited TB stage trips at TD about V_T, earlier than at VDD/2, so 28 um2 became 29.2: T_r 233 ns at tt, 227-241 ns over the corners (bench tr)
 * Trip: a PMOS referred to VDD, the rail that X starts from, against a 0.5 uA sink: TD rises once
 * V_SG = VDD - X reaches about 1.0 V, a fixed distance below VDD, so the ramp's length does not follow VDD
 xtdp TD X VDD VDD sg13_hv_pmos w=1u l=4u ng=1        $ trip device: 0.5 uA/um at L 4 um needs V_SG 0.93-1.07 V over ff 70 C to ss 0 C, 1.00 V tt (near its zero-TC density; a DC sweep of the device)
 xtds TD VN VSS VSS sg13_hv_nmos w=1u l=4u ng=1       $ its sink, 0.5 uA: half a unit of xmnd, as xdls; draws nothing while X is at VDD (TD at 0)
-xtbn TB TD VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1     $ TB = not TD, trip at about VDD/2 (PMOS 3x); L 1 um limits crowbar current on TD's slow rise
-xtbp TB TD VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1     $ 3x the NMOS: the trip near VDD/2; L 1 um as xtbn
-xttn T TB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ T = TD restored, high at the trip: resets the latches
-xttp T TB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1      $ 2x the NMOS, minimum L: a sharp edge into the latches
+* TB = not TD, limited while Q is high: xtbn trips against xtbl's 1 uA (TD about V_T), so the stage
+* conducts at most that through TD's slow rise (0.91 uA average in a plain inverter, bench i50 at tt)
+xtbn TB TD VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1     $ full pull-down
+xtbp TB TD TBP VDD sg13_hv_pmos w=1.5u l=1u ng=1
+xtbl TBP IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1      $ limiter, one unit of xmpd: 1 uA
+xtbb TBP Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1     $ bypass once Q is low: TB rises fast as TD is cleared
+xtdr TD RDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ clears TD once RDB is up (Q low): no slow fall of TD through xtds into the bypassed stage
+* T = TD restored through a weak stage (TB falls over about 10 ns at tt, 14 ns at ff_hot) and two
+* minimum inverters: the weak stage conducts a few uA at most on that edge, the next ones see fast edges
+xtwn TW TB VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1     $ weak: L 2 um
+xtwp TW TB VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1
+xtxn TX TW VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xtxp TX TW VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xttn T TX VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ T, high at the trip: resets the latches
+xttp T TX VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1      $ 2x the NMOS, minimum L: a sharp edge into the latches
 * ================= power-on reset =================
 * Holds POR high (RST high, latches reset) while any of these holds, then releases about 0.12 us
 * after the last one clears (BV charged from I_REF): (1) the bias current does not flow (VDD below about 2 V): nothing
@@ -160,35 +176,62 @@ xrsts RS VN VSS VSS sg13_hv_nmos w=2u l=4u ng=1      $ starved fall: one unit of
 xcrst RST VSS cap_cmim w=3u l=3u                      $ 14 fF own load (1.5 fF/um2 + edge), about half of RST's 30 fF with gates and route: 0.8 VDD x 30 fF / 1 uA = 80 ns
 * ================= RSTF: up with RST, down about 20 ns after RST is down =================
 xhln HL RST VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1   $ low-threshold sense of RST (strong NMOS, weak PMOS: trip near the NMOS threshold, about 0.6 V)
-xhlp HL RST VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1   $ weak: also limits crowbar current during RST's slow fall
+xhlp HL RST HLQ VDD sg13_hv_pmos w=0.3u l=4u ng=1   $ weak: limits crowbar current during RST's slow fall; gate on RST as before, so RST's load is unchanged
+xhlq HLQ VSS VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1   $ in series, gate on VSS: halves that current (0.30 to 0.20 uA at ff_hot, bench i50's periods) and tracks the corner as xhlp does
 xdlp DL HL VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1     $ DL rises fast when RST rises
 xdln DL HL DLS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xdls DLS VN VSS VSS sg13_hv_nmos w=1u l=4u ng=1      $ starved fall, 0.5 uA
-xcdl DL VSS cap_cmim w=1.5u l=1.5u                    $ 3.6 fF own load beside about 5 fF of gates and drains: RSTF about 20 ns after RST (6.3 fF gave 32 ns, none 8 ns)
-xfbn DLB DL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xfbp DLB DL VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-xffn RSTF DLB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ RSTF driver: a minimum NMOS gate and its route
-xffp RSTF DLB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xdls DLS VN VSS VSS sg13_hv_nmos w=1u l=4u ng=1      $ starved fall, 0.5 uA into DL's gates and drains alone (about 5 fF): RSTF 23.5 ns at tt, 13.1-36.9 ns over the corners after RST's 10 % point (bench tr)
+* DLA = not DL, limited: xfbn holds DLA low against xfbl's 2 uA until DL is near V_T + 0.4 V; DLC =
+* not DLA, limited the same way, falls fast once DLA passes V_T; DLB = not DLC. A plain inverter on DL
+* drew 1.73 uA (tt) and 2.93 uA (ff_hot) averaged over bench i50's periods.
+xfbn DLA DL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ full pull-down
+xfbp DLA DL FBP VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xfbl FBP IT VDD VDD sg13_hv_pmos w=4u l=4u ng=1      $ limiter, two units of xmpd: 2 uA
+xf2n DLC DLA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ full pull-down
+xf2p DLC DLA F2P VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xf2l F2P IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1      $ limiter 1 uA
+xf2b F2P QB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1    $ bypass while Q is high: DLC rises fast as the reset starts (DL up, DLA down)
+xf3n DLB DLC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xf3p DLB DLC VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+* RSTF's fall is shaped with no current through both of its drivers: DLB turns xffp off and xffa on at
+* once, and the pull-down xffn turns on as its gate FG ramps at 0.5 uA, so RSTF falls in a few ns
+* (10-90 %), as it did when a slow DLB drove a plain inverter (the reset gate's finisher and dummies
+* are set on that fall; a step-driven fall of 0.2 ns moved the pedestal, bench pedestal).
+xffa RSTF DLB FFS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ off at once as DLB falls: RSTF rises with no current through xffn; 2 um so that xffn sets the fall
+xffn FFS FG VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1   $ RSTF's pull-down, turned on as FG ramps
+xfsn FG DLC VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ FG falls fast as the reset starts
+xfsp FG DLC FGP VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xfsl FGP IT VDD VDD sg13_hv_pmos w=1u l=4u ng=1      $ FG's ramp current, 0.5 uA from I_REF: sets RSTF's fall and with it the pedestal (with these RSTB drivers 0.6 uA gave -0.494 mV at ss_hot 3.6 V, 0.4 uA +0.726 mV at ff_hot 3.6 V; bench pedestal)
+xffp RSTF DLB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1  $ RSTF's rise with RST
 * ================= OPN and BLK: the loop is open; blanking =================
 * OPN = not RSTF through a minimum inverter: about 1 fF more on RSTF, which moved the pedestal by
 * under 0.01 mV (bench pedestal's deck, tt, 3.0 V). HL, DL and DLB take no new gate: 5 fF more on HL
 * lengthened RSTF's lag by 3 ns and moved the pedestal by 0.4 mV in the same deck.
 xopn OPN RSTF VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1  $ least gate on RSTF; OPN drives about 5 fF: rise in about 1 ns
 xopp OPN RSTF VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1
-* BN is held at VDD while OPN is low (RSTF up) and discharged by 0.5 uA from I_REF once RSTF is down;
-* BLK = BN through two inverters falls as BN passes V_M: T_b ~ C_BN (VDD - V_M) / 0.5 uA.
-xbkp BN OPN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1    $ holds BN at VDD against the 0.5 uA sink while RSTF is up
-xbks BN VN VSS VSS sg13_hv_nmos w=1u l=4u ng=1          $ starved fall, 0.5 uA: half a unit of xmnd, as xdls
-xcbk BN VSS cap_cmim w=3.6u l=3.6u                       $ 20 fF beside about 9 fF of gates: T_b 102 ns at tt, 4x the wrong comparator's release (20-28 ns, +-20 uA)
-xbin BNB BN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       $ trip at about VDD/2 (PMOS 3x); L 1 um limits crowbar current on the slow ramp
-xbip BNB BN VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1
+* BN is held at VDD while OPN is low (RSTF up) and discharged by 0.25 uA from I_REF once RSTF is
+* down; BNA = not BN, limited, rises once BN is near V_T + 0.3 V; BNC = not BNA, limited; BNB = not
+* BNC; BLK = not BNB falls at the end of the blanking: T_b ~ C_BN (VDD - V_T - 0.3 V) / 0.25 uA.
+xbkp BN OPN VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1    $ precharges BN to VDD while RSTF is up, against no sink
+xbkw BN OPN BKS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1    $ the sink's switch, open while RSTF is up
+xbks BKS VN VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1       $ starved fall, 0.25 uA: a quarter unit of xmnd
+xcbk BN VSS cap_cmim w=1.14u l=1.14u                    $ the kit's least MIM (2.3 fF) beside about 9 fF of gates and drains: T_b about 113 ns at ff_hot (dev deck of bench i50, run os2_dev/N_ffh)
+xbin BNA BN VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       $ full pull-down
+xbip BNA BN BIP VDD sg13_hv_pmos w=1.5u l=1u ng=1
+xbil BIP IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1         $ limiter 1 uA (1.79 uA average in a plain inverter, bench i50 at tt)
+xb2n BNC BNA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ full pull-down
+xb2p BNC BNA B2P VDD sg13_hv_pmos w=1u l=0.4u ng=1
+xb2l B2P IT VDD VDD sg13_hv_pmos w=2u l=4u ng=1         $ limiter 1 uA
+xb2b B2P QB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1       $ bypass while Q is high: BNC rises fast as BN is precharged
+xb3n BNB BNC VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1      $ L 1 um: little current on BNC's edge
+xb3p BNB BNC VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1
 xbon BLK BNB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1   $ drives the two set gates' BLK inputs
 xbop BLK BNB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 * ================= RSTB = not RSTF, fast =================
 * The reset gate's SUM dummy and PMOS half (gates on RSTB) must turn the other way as the finisher
 * opens, not while the loop is still closed (hokdet_rstsw): RSTB is RSTF inverted, one gate later,
 * with fast edges (load: the PMOS half 0.3/0.4, the dummy 0.3/0.5 and route, about 8 fF: about 1 ns).
-xrbn RSTB RSTF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xrbn RSTB RSTF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ RSTB's edge sets the dummy's share of the pedestal: half these widths moved it 0.06 mV at ss_hot 3.6 V (bench pedestal)
 xrbp RSTB RSTF VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 * ================= UP / DN outputs =================
 xu1n UPB PU VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -203,8 +246,8 @@ xd2p DN DNB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 * A latch node with only a few fF of gates was carried to its other state in one implicit step at
 * the blanking's end (design failures, 25 December): each latch and set node keeps its own 3.6 fF
 * beside its gates. With them the 8-packet self-test at twice the deck's truncation tolerance (tt,
-* pol 1) counts 4, right, against 5 without. At tt: T_r 229.5 ns, RSTF's lag 20.5 ns, pedestal
-* 0.136 mV (benches tr and pedestal, run s17/z2/trped).
+* pol 1) counts 4, right, against 5 without. At tt with this one-shot: T_r 233.1 ns and RSTF's lag
+* 23.5 ns (bench tr), pedestal 0.151 and 0.114 mV at 3.0 and 3.6 V (bench pedestal's deck).
 xhpu PU VSS cap_cmim w=1.5u l=1.5u                    $ 3.6 fF (1.5 fF/um2 + edge), as xcdl
 xhpd PD VSS cap_cmim w=1.5u l=1.5u                    $ as xhpu
 xhpub PUB VSS cap_cmim w=1.5u l=1.5u                  $ as xhpu
