@@ -935,9 +935,10 @@ hokdet_oneshot swapped in, run by ngspice alone, one thread a run, eight side by
   klu_refactor, reuses that order and fails only on a pivot of exactly zero. With uic and the supply
   ramped from 0 V, the order is chosen with the circuit unpowered. That a pivot gone small in that
   order produced the garbage is inferred, not shown; no deck option reorders later.
-- This corrects the fifth look above: the log() of a negative argument that it found is PSP's
-  flicker-noise term, ln((Nm1 + 0.5 Delta_N1) / (Nm1 - 0.5 Delta_N1)), which ngspice's OSDI load
-  evaluates on every call; with log(-x) answered as log(x) the same deck stopped at the same time
+- This corrects the fifth look above: the log() of a negative argument that it found has the form
+  of PSP's flicker-noise terms, ln((Nm1 + 0.5 Delta_N1) / (Nm1 - 0.5 Delta_N1)), the only ln() of
+  that form in the kit's PSP103 source (the call site was not mapped to a line), and ngspice's OSDI
+  load asks for noise on every call (osdiload.c, read in the public source); with log(-x) answered as log(x) the same deck stopped at the same time
   (6 such arguments in it). Those arguments mark an out-of-range iterate, not the stop: V1's tt
   stop had none.
 - Fourth attempt at row osbias_current, V1: the third attempt's one-shot with its series pair on HL
@@ -985,3 +986,8 @@ hokdet_oneshot swapped in, run by ngspice alone, one thread a run, eight side by
   is a locked row met on main.
 - Four recorded attempts; row osbias_current stays in signoff/pending with P6's figure. Main keeps
   its one-shot and Sparse 1.3 in the self-test deck.
+- The .ci/run of commit acf69a7, which holds this section with main's blocks unchanged (a fresh
+  clone beside the shared folder, empty HOME, 8 cores, nothing else running): green in 3966 s,
+  SIGNOFF OPEN with 48 of 62 items met, every failed item pending, lock PASS, core.toml SIGNOFF
+  PASS; testmode_mc's runs as in the run of 5a43425 (the same three stops, pol 1 sample 6 at 26 and
+  sample 8 at 32 against 33).
