@@ -169,11 +169,12 @@ signoff/pending, the project's one list of what is not met or not built yet, whi
   (signoff sim testmode --corner tt --at pol=1, run c7_c2, 25 December).
 - Some self-test runs still stop with 'timestep too small'. In the two stops read (candidate
   one-shots, design failures of 26 December) the NaN came from the square root in the SRH term of
-  the kit's JUNCAP200 junction model; in one of them the Newton iteration before it had put 724
-  nodes beyond 50 V, up to 1.3e7 V. ngspice's transient does not recover from a NaN, and it keeps
-  the pivot order that it chose at the first time point, with the circuit unpowered. The node that
-  ngspice names in its message (vref in the stop read with its nodes) is not where the NaN arose.
-  Rows testmode_mc and the points rows stand in signoff/pending with what the runs show.
+  the kit's JUNCAP200 junction model; in one of them (variant V1, tt, pol 1) the Newton iteration
+  before it had put 724 nodes beyond 50 V, up to 1.3e7 V. ngspice's transient does not recover from
+  a NaN, and it keeps the pivot order that it chose at the first time point, with the circuit
+  unpowered. The node that ngspice names in its message (vref in the stop read with its nodes) is
+  not where the NaN arose. Rows testmode_mc and the points rows stand in signoff/pending with what
+  the runs show.
 
 ## Layout of the repository
 

@@ -918,72 +918,74 @@ ss_cold, 7.78 at ss_hot, 14.61 at ff_hot on main. The first attempt is the snapp
 Run folders under /work/s19 on the machine of 26 December (not kept). The self-test decks are
 those of run O1_tm4c (the third attempt's candidate at the four corners, both signs) with
 hokdet_oneshot swapped in, run by ngspice alone, one thread a run, eight side by side.
-- Where a stop comes from, read with a preloaded library outside the project that makes the
-  first invalid floating-point operation trap (after the first million log() calls, past the
-  models' set-up) and reads the OSDI instance's name and the simulation time off the stack; the
-  deck of the third attempt's ff_hot pol 1 stop, cut at 10.5 us, stopped at the same 10.3368 us in
-  36 s. The first invalid operation is the square root of -7.7e-9 in psp103.osdi's eval for
-  xch.xos.xrstn at 10.3408 us, the step after the last accepted point: JUNCAP200's SRH term,
-  wsrhstep = 1 - sqrt(1 - 2 psi* / (vbi - vjsrh)) (the kit's JUNCAP200 macros), whose argument
-  cancels to a rounding error only at a junction forward-biased by about 1e6 V or more. In the stop
-  of variant V1 below (tt, pol 1, 45.4485 us) the same term failed in xch.xos.xsun2 at 45.4616 us,
-  and the solution that the model was handed held 724 entries beyond 50 V, up to 1.3e7 V, among its
-  first 2 700 (about the circuit's node count): that Newton iteration's linear solve had returned garbage for most of the circuit, and
-  the NaN that followed filled the solution, from which every retry starts. ngspice orders the
-  matrix (chooses its pivots) only at an operating point's junction initialisation and at the first
-  transient iteration (niiter.c, read); every later factorisation, Sparse 1.3's spFactor or KLU's
-  klu_refactor, reuses that order and fails only on a pivot of exactly zero. With uic and the supply
-  ramped from 0 V, the order is chosen with the circuit unpowered. That a pivot gone small in that
-  order produced the garbage is inferred, not shown; no deck option reorders later.
-- This corrects the fifth look above: the log() of a negative argument that it found has the form
-  of PSP's flicker-noise terms, ln((Nm1 + 0.5 Delta_N1) / (Nm1 - 0.5 Delta_N1)), the only ln() of
-  that form in the kit's PSP103 source (the call site was not mapped to a line), and ngspice's OSDI
-  load asks for noise on every call (osdiload.c, read in the public source); with log(-x) answered as log(x) the same deck stopped at the same time
-  (6 such arguments in it). Those arguments mark an out-of-range iterate, not the stop: V1's tt
-  stop had none.
+- Where a stop comes from, read with a preloaded library outside the project that makes the first
+  invalid floating-point operation trap (after the first million log() calls, past the models'
+  set-up) and reads the OSDI instance's name and the simulation time off the stack; the deck of the
+  third attempt's ff_hot pol 1 stop, cut at 10.5 us, stopped at the same 10.3368 us in 36 s. The
+  first invalid operation is the square root of -7.7e-9 in psp103.osdi's eval for xch.xos.xrstn at
+  10.3408 us, the step after the last accepted point: JUNCAP200's SRH term, wsrhstep = 1 - sqrt(1 -
+  2 psi* / (vbi - vjsrh)) (the kit's JUNCAP200 macros), whose argument cancels to a rounding error
+  only at a junction forward-biased by about 1e6 V or more. In the stop of variant V1 below (tt, pol
+  1, 45.4485 us) the same term failed in xch.xos.xsun2 at 45.4616 us, and the solution that the
+  model was handed held 724 entries beyond 50 V, up to 1.3e7 V, among its first 2 700 (about the
+  circuit's node count): that Newton iteration's linear solve had returned garbage for most of the
+  circuit, and the NaN that followed filled the solution, from which every retry starts. ngspice
+  orders the matrix (chooses its pivots) only at an operating point's junction initialisation and at
+  the first transient iteration (niiter.c, read); every later factorisation, Sparse 1.3's spFactor
+  or KLU's klu_refactor, reuses that order and fails only on a pivot of exactly zero. With uic and
+  the supply ramped from 0 V, the order is chosen with the circuit unpowered. That a pivot gone
+  small in that order produced the garbage is inferred, not shown; no deck option reorders later.
+- This corrects the fifth look above: the log() of a negative argument that it found has the form of
+  PSP's flicker-noise terms, ln((Nm1 + 0.5 Delta_N1) / (Nm1 - 0.5 Delta_N1)), the only ln() of that
+  form in the kit's PSP103 source (the call site was not mapped to a line), and ngspice's OSDI load
+  asks for noise on every call (osdiload.c, read in the public source); with log(-x) answered as
+  log(x) the same deck stopped at the same time (6 such arguments in it). Those arguments mark an
+  out-of-range iterate, not the stop: V1's tt stop had none.
 - Fourth attempt at row osbias_current, V1: the third attempt's one-shot with its series pair on HL
   (xhlp and xhlq, 0.3/4 um each, the node HLQ between them, where the ff_hot deck's first
-  out-of-range iterate came at 3.40 us) made one device, xhlp 0.3/8 um. To 30 us at ff_hot it had
-  no out-of-range log argument (the third attempt, 6), but the 64-packet self-test stopped in 2 of
-  8 runs with Sparse 1.3 (tt, pol 0 at 83.85 us and pol 1 at 45.45 us) and in 3 of 8 with KLU (tt
-  pol 0 at 3.21 us, tt pol 1 at 61.45 us, ff_hot pol 0 at 10.03 us). Not taken.
+  out-of-range iterate came at 3.40 us) made one device, xhlp 0.3/8 um. To 30 us at ff_hot it had no
+  out-of-range log argument (the third attempt, 6), but the 64-packet self-test stopped in 2 of 8
+  runs with Sparse 1.3 (tt, pol 0 at 83.85 us and pol 1 at 45.45 us) and in 3 of 8 with KLU (tt pol
+  0 at 3.21 us, tt pol 1 at 61.45 us, ff_hot pol 0 at 10.03 us). Not taken.
 - The third attempt's one-shot with KLU in the self-test deck (option klu): all 8 runs counted 32,
   equal to the analog count, in 74 519 to 79 371 points and 456 to 503 s a run (V1 with Sparse 1.3:
-  550 to 610 s for the runs that ran through). KLU is not shown to avoid the stop (V1 above, and
-  the mismatch runs below).
-- The whole signoff run of that candidate with KLU (signoff run, 8 cores, nothing else running,
-  69 minutes, run o4): osbias_current met, 4.67 to 5.73 uA; T_r 226.6 to 241.1 ns; RST's fall at
-  least 88.3 ns; refire 4 to 5; RSTF's lag 12.5 to 36.1 ns; rate_50n at least 1.315 MHz;
-  reset_settle at most 39.37 ns; power 0.195 mW; every other row that main meets was met as well
-  (startup, supply, overload, q1n with its mismatch rows, por, inj and the comparator rows among
-  them); testmode 32 at every corner and sign. Two rows failed: pedestal_mc, 1.08 mV at ss_hot, 3.6 V, mismatch sample 4 (limit 1 mV; 0.936 mV on main,
-  the same sample, whose draws do not depend on the one-shot's device count), and testmode_mc, 12
-  of 20 runs right, five stopped with 'timestep too small' (3 of 20 on main with Sparse 1.3), pol 0
-  sample 1 counted 21 (three packets a reset: V_amp at 0.797 V after two, inside VL, did not trip
-  that sample's comparator, review R1), and two counted one more than the channel (34 against 33,
-  33 against 32).
+  550 to 610 s for the runs that ran through). KLU is not shown to avoid the stop (V1 above, and the
+  mismatch runs below).
+- The whole signoff run of that candidate with KLU (signoff run, 8 cores, nothing else running, 69
+  minutes, run o4): osbias_current met, 4.67 to 5.73 uA; T_r 226.6 to 241.1 ns; RST's fall at least
+  88.3 ns; refire 4 to 5; RSTF's lag 12.5 to 36.1 ns; rate_50n at least 1.315 MHz; reset_settle at
+  most 39.37 ns; power 0.195 mW; every other row that main meets was met as well (startup, supply,
+  overload, q1n with its mismatch rows, por, inj and the comparator rows among them); testmode 32 at
+  every corner and sign. Two rows failed: pedestal_mc, 1.08 mV at ss_hot, 3.6 V, mismatch sample 4
+  (limit 1 mV; 0.936 mV on main, the same sample, whose draws do not depend on the one-shot's device
+  count), and testmode_mc, 12 of 20 runs right, five stopped with 'timestep too small' (3 of 20 on
+  main with Sparse 1.3), pol 0 sample 1 counted 21 (three packets a reset: V_amp at 0.797 V after
+  two, inside VL, did not trip that sample's comparator, review R1), and two counted one more than
+  the channel (34 against 33, 33 against 32).
 - The pedestal, read signed from bench pedestal's deck (each case's two resets): the candidate's
-  nominal values are all negative, -0.555 mV at worst (ss_hot 3.6 V; main -0.446), and sample 4
-  adds about -0.4 to -0.6 mV at every corner. RSTF's fall sets it: with FG's ramp at 0.4 uA
-  (xfsl 0.8 um) in place of 0.6 uA and RSTB's drivers back at full width, the nominal values moved
-  by +0.21 to +0.83 mV (to +0.726 at ff_hot 3.6 V); at 0.5 uA (xfsl 1 um) with RSTB's drivers back at 1/0.45 and 2/0.4 um (P6), -0.342 to
-  +0.354 mV, and sample 4 -0.866 mV at worst. A shift of each sample's pedestal from its corner's
-  nominal value, taken from the run above, predicted sample 4's eight values within 0.004 mV and
-  gave 0.867 mV as P6's worst over the 80 mismatch runs (not run).
+  nominal values are all negative, -0.555 mV at worst (ss_hot 3.6 V; main's one-shot in the same
+  deck -0.446), and sample 4 adds about -0.4 to -0.6 mV at every corner. RSTF's fall sets it: with
+  FG's ramp at 0.4 uA (xfsl 0.8 um) in place of 0.6 uA and RSTB's drivers back at full width, the
+  nominal values moved by +0.21 to +0.83 mV (to +0.726 at ff_hot 3.6 V); at 0.5 uA (xfsl 1 um) with
+  RSTB's drivers back at 1/0.45 and 2/0.4 um (P6), -0.342 to +0.354 mV (run p6a: the pedestal decks
+  of run o4 with the one-shot swapped in, eight cases), and sample 4 -0.866 mV at worst. A shift of
+  each sample's pedestal from its corner's nominal value, taken from the run above, predicted sample
+  4's eight values within 0.004 mV and gave 0.867 mV as P6's worst over the 80 mismatch runs (not
+  run).
 - P6 (commit 6c4b72b, branch wip-o4, recorded in main's history by a merge that takes none of its
   lines), to rebuild it: the third attempt's hokdet_oneshot with xfsl 1/4 um (0.5 uA) and xrbn
   1/0.45, xrbp 2/0.4 um, and `.option klu` in bench/testmode.sp. Figures (signoff sim tr i50, four
-  corners): osbias_current 4.72 to 5.87 uA (5.23 at tt); T_r 226.6 to 241.0 ns; RST's fall at
-  least 88.3 ns; refire 4 to 5; RSTF's lag 13.1 to 36.9 ns; reset_settle at most 39.4 ns;
-  rate_50n at least 1.314 MHz. The self-test (signoff sim testmode) stopped at ff_hot pol 1 at
-  10.3325 us, and tt pol 1 counted 33 (within 28 to 36); the other runs were stopped by hand once
-  that was seen. The stop, read from the deck rerun to 10.5 us with every node saved (the same stop
-  time): the steps had grown to 13 ns along BN's ramp after the first test reset's blanking began,
-  and the stop came as BN reached 0.98 V and BNA began to rise, with BIP, the node between the
-  limiter xbil and xbip, both in saturation, at 2.25 V. The third attempt's ff_hot pol 1 stop with
-  Sparse 1.3 came at the same point (10.3368 us). A limited stage whose inner node is held by two
-  saturated devices as it trips is the event to avoid in a next attempt. Not merged: the self-test
-  is a locked row met on main.
+  corners): osbias_current 4.72 to 5.87 uA (5.23 at tt); T_r 226.6 to 241.0 ns; RST's fall at least
+  88.3 ns; refire 4 to 5; RSTF's lag 13.1 to 36.9 ns; reset_settle at most 39.4 ns; rate_50n at
+  least 1.314 MHz. The self-test (signoff sim testmode) stopped at ff_hot pol 1 at 10.3325 us, and
+  tt pol 1 counted 33 (within 28 to 36); the other runs were stopped by hand once that was seen. The
+  stop, read from the deck rerun to 10.5 us with every node saved (the same stop time): the steps
+  had grown to 13 ns along BN's ramp after the first test reset's blanking began, and the stop came
+  as BN reached 0.98 V and BNA began to rise, with BIP, the node between the limiter xbil and xbip,
+  both in saturation, at 2.25 V. The third attempt's ff_hot pol 1 stop with Sparse 1.3 came at
+  nearly the same time (10.3368 us); its nodes were not saved there. A limited stage whose inner
+  node is held by two saturated devices as it trips is the event to avoid in a next attempt. Not
+  merged: the self-test is a locked row met on main.
 - Four recorded attempts; row osbias_current stays in signoff/pending with P6's figure. Main keeps
   its one-shot and Sparse 1.3 in the self-test deck.
 - The .ci/run of commit acf69a7, which holds this section with main's blocks unchanged (a fresh

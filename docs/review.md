@@ -35,8 +35,9 @@ item stands in signoff/pending.
 | R11 power-on reset releases before the core settles | a release that waits for the core | bench startup at 1, 2, 10 us ramps (taken back out); bench q1n under mismatch (row q_per_pulse_mc_corners) | not mended on main (signoff/pending, review_r11); at ss_cold sample 5 V_amp started 85 mV above VREF (.ci/run of 7a33fb5) |
 | R12 pedestal bench does not show the channel's own reset | a channel deck fired by the comparators | not built | signoff/pending, channel_pedestal |
 | R13 STB and POL undefined at power-up | lsup wakes low; POL taken in phase 1 | row inj_pol_move (bench inj, every corner); row ls_wake (not on main) | POL taken in phase 1: V_amp moves 0.036 to 0.076 mV when POL changes while STB is high (signoff sim inj, four corners, 25 December, run s17/z2/inj), 0.079 mV at most over 10 mismatch samples at each corner (bench inj's runs for row inj_step_mc in the .ci/run of commit 14f73c9; no row holds it under mismatch yet); the up-shifter that wakes low stopped the self-test at ff_hot pol 0 (stb_lv) and is not on main; the wake and the late DVDD stay open (signoff/pending, review_r13) |
+| R14 review table not in the specification's form | the table as specified (case, severity, fix, test or run) in doc/design_review.rst; histories in the design failures; the README as a user guide | not built | not built: this table has no severity column and stays in docs/; signoff/pending, review_table |
 | Budget: comparator current while integrating | stage 2 capped at 4 uA when the input pair is fully steered | row comp_current_int (bench comp, V_amp at VREF, both comparators' cases) | 9.02 to 9.06 uA at the four corners, 12.66 to 13.36 before the cap (signoff sim comp, 25 December) |
-| Budget: one-shot and bias at 50 nA | limited stages after each starved ramp | row osbias_current (bench i50, four corners) | not met: 7.78 to 14.61 uA; four candidates met it (last 4.72 to 5.87 uA) but stopped the self-test's solver |
+| Budget: one-shot and bias at 50 nA | limited stages after each starved ramp | row osbias_current (bench i50, four corners) | not met: 7.78 to 14.61 uA (.ci/run of acf69a7); four candidates met it (last 4.72 to 5.87 uA, signoff sim i50, 26 December) but stopped the self-test's solver |
 | Stretch row on the reset time | the reset time is T_r, not V_amp's settling | row reset_time_stretch (bench tr) | not met: T_r 225.46 to 232.36 ns against 200 ns (.ci/run of commit 5a43425) |
 
 The second review's cases were checked by the runs named above rather than by reading alone. Case
