@@ -1,7 +1,7 @@
 # hokdet review table
 
 One row for each finding of the design review of the plan (DR1 to DR9), each case of the second
-review of the plan (SR1, SR2) and each finding of the review of the first landing (R1 to R7), with
+review of the plan (SR1, SR2) and each finding of the reviews of the landings (R1 to R14), with
 the test or run that covers it and its latest result. Results name the run that made them. "The
 full run of 23 December" is `.ci/run` on a fresh clone of commit e78b504 (the core drawn and
 extracted, the matched comparator since withdrawn); figures of benches without a comparator (ota,
